@@ -1,0 +1,31 @@
+PYTHON ?= python3
+CONFIG = signoff/promixcal.toml
+
+.PHONY: all setup rtl unit signoff test main clean
+
+all: rtl
+
+setup:
+	bash .ci/install
+
+rtl: build/sar.vvp
+
+build/sar.vvp: rtl/sar.sv
+	mkdir -p build
+	iverilog -g2012 -o $@ $<
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff: rtl
+	signoff run $(CONFIG)
+
+# README's test command: the project's own tests, then sign-off, whole
+test: setup unit signoff
+
+# whole circuit at the typical corner, printing its figures
+main: setup rtl
+	signoff sim $(CONFIG) whole --corner tt
+
+clean:
+	rm -rf build

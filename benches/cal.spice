@@ -1,0 +1,13 @@
+* cal: self-calibration against a planted IF offset pulling if_p low, LO running, RF port in 50 ohm
+.param pull_p=10 pull_n=80
+.include $ROOT/benches/calibration.spice
+
+.control
+save v(if_p) v(if_n) v(en) v(done) i(vdd)
+tran 20p $&stop 0 20p
+set wr_singlescale
+set wr_vecnames
+wrdata cal.dat v(if_p) v(if_n) v(en) v(done) i(vdd)
+echo "vdd $&supply" > cal.txt
+.endc
+.end

@@ -1,0 +1,19 @@
+* lna_sp: input reflection over 2.40 to 2.50 GHz
+.include $ROOT/benches/fixtures.spice
+.include $ROOT/circuits/core.spice
+.include $ROOT/circuits/frontend.spice
+
+Vdd vdd 0 {vdd}
+Xrf rf_in rf_source
+Xlo lo_p lo_n lo_source amplitude=0
+Xload if_p if_n if_load
+Xdut rf_in lo_p lo_n if_p if_n 0 0 0 0 0 0 0 0 0 cmp bias_ready vdd 0 frontend
+
+.control
+ac lin 101 2.40e9 2.50e9
+let s11 = 2*v(xrf.port) - 1
+let s11_mag = db(s11)
+meas ac s11_db max s11_mag
+meas ac s11_center find s11_mag at=2.45e9
+.endc
+.end

@@ -1,0 +1,43 @@
+* startup: supply ramp with en high and the LO off, bias start-up, bias_ready and the trim it leads to
+.include $ROOT/benches/fixtures.spice
+.include $ROOT/circuits/core.spice
+.include $ROOT/circuits/frontend.spice
+.include $ROOT/circuits/promixcal.spice
+
+* ramp comes from the row's conditions (1 us and 100 us)
+.param stop={ramp+3u}
+.csparam ramp={ramp}
+.csparam stop={stop}
+.csparam supply={vdd}
+
+Vdd vdd 0 pwl(0 0 {ramp} {vdd})
+Xrf rf_in rf_source
+Xlo lo_p lo_n lo_source amplitude=0
+Xload if_p if_n if_load
+Vclk clk_open 0 pulse(0 {vdd} 0 1n 1n 24n 50n)
+Rclk clk_open clk 50
+Ven en_open 0 {vdd}
+Ren en_open en 50
+Xdut rf_in lo_p lo_n if_p if_n clk en done vdd 0 promixcal
+
+.control
+save v(if_p) v(if_n) v(done) v(xdut.bias_ready) v(vdd) i(vdd)
+tran 1n $&stop 0 5n
+let supply_current = -i(vdd)
+let half = supply/2
+meas tran current_at when supply_current=4m rise=1
+meas tran ready_at when v(xdut.bias_ready)=$&half rise=1
+meas tran ready_vdd find v(vdd) when v(xdut.bias_ready)=$&half rise=1
+meas tran done_at when v(done)=$&half rise=1
+let from = stop - 100n
+let output = v(if_p) - v(if_n)
+meas tran offset_v avg output from=$&from to=$&stop
+let time_us = (current_at - ramp)*1e6
+if time_us < 0
+  let time_us = 0
+end
+let offset_mv = abs(offset_v)*1e3
+let ready_us = ready_at*1e6
+print time_us ready_us offset_mv
+.endc
+.end

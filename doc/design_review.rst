@@ -1,0 +1,122 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, and a second review of
+the plan and the specification followed. Every finding that held is listed
+here with its fix and the run that shows the fix holds. Runs are benches of
+``signoff/promixcal.toml`` unless named otherwise. Findings whose part is not
+built yet name the bench that will cover them, and that bench stands in
+``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run
+   * - 1
+     - Trim range at ss_cold with a strong-inversion reference. The step
+       follows 1/(mobility R), falls to about 1.3 mV and leaves a range under
+       90 mV.
+     - serious
+     - The bias is a beta multiplier with its pair in weak inversion and its
+       resistor in the same poly as R_L, so I_u R_L follows absolute
+       temperature alone.
+     - trim at every corner (trim_step, trim_range_positive,
+       trim_range_negative)
+   * - 2
+     - en held high while the supply ramps. The logic starts from a random
+       state, or searches at 0.9 V and holds an end code.
+     - serious
+     - The logic reset is not (en and bias_ready), released through two
+       flops. bias_ready rises only once the reference has settled and the
+       supply is above a trip point (see case 2 of the second review).
+     - whole (1 us ramp, en high), startup (both ramps, when bias_ready
+       rises and at what supply); sar_reset once the logic bench exists
+   * - 3
+     - Trim cells as single W-scaled devices. Narrow-width effects make the
+       major-carry step 1.3 to 2.2 times the mean.
+     - serious
+     - Cell k is 2^k copies of one unit device, set by m and mult together.
+     - trim at every corner; bit weights per mismatch sample in
+       model_offset (pending)
+   * - 4
+     - Comparator offset counted only the input pair. Minimum-size latch
+       pairs add about 2 mV sigma.
+     - serious
+     - Input pair of 150 um2 or more at L 0.5 um or more, latch pairs of
+       8 um2 or more at L 0.5 um or more.
+     - model_offset, comparator offset alone in each sample
+       (offset_after_trim_mismatch, pending)
+   * - 5
+     - Gain 20 to 25 dB above the plan's budget. The quad cuts off near
+       -40 dBm and conv would measure a compressed gain.
+     - serious
+     - Gain set down by a larger Ls with Cex, a step-down secondary and R_L.
+       Benches use -50 dBm.
+     - conv at every corner, with gain at -30 dBm and its compression
+       printed beside the -50 dBm gain; the model's P1dB (pending)
+   * - 6
+     - A sign-only search keeps a code on one side of zero, so the residual
+       reaches a whole step.
+     - minor
+     - A half-step cell is steered while cmp_en is high, so each decision
+       lies half a step from the kept code.
+     - cal at every corner (offset_after_trim), with a planted offset of
+       each sign
+   * - 7
+     - Headroom judged at ss_cold only, while I R drops peak at ss_hot.
+     - minor
+     - R_L drop at most 0.40 V and R_D drop at most 0.55 V at typical.
+     - cal and trim at ss_hot and ss_cold
+   * - 8
+     - Off-chip Lg at Q 30 costs 0.7 to 0.9 dB of noise figure.
+     - minor
+     - Lg booked at 1.0 dB, typical target 3.5 dB.
+     - lna_noise at every corner
+   * - 9
+     - CI time of the mismatch run and the planted faults.
+     - minor
+     - Bit weights by .op, one short LO transient a sample, each sample its
+       own job.
+     - CI wall time printed by ``.ci/run`` and kept in the README
+   * - 10
+     - A 64-step swing must settle to a quarter step within 50 ns.
+     - minor
+     - Dominant IF time constant under 7 ns at typical.
+     - cal at every corner (calibration_time, offset_after_trim)
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run
+   * - 1
+     - cal started from a near-zero offset, so a calibration loop with
+       swapped trim bits would still end near 1 mV.
+     - serious
+     - cal plants an offset of about 50 mV with unequal kit resistors from
+       if_p and if_n to ground, and runs once with each sign.
+     - cal at every corner, both signs (offset_after_trim,
+       calibration_time)
+   * - 2
+     - With en high through a 100 us ramp, bias_ready at 1.1 V lets the
+       search run on a starved IF chain and hold a wrong code.
+     - serious
+     - bias_ready also waits for the supply to pass a trip point below
+       1.62 V at every corner.
+     - startup with the 100 us ramp: supply at which bias_ready rises, and
+       the offset after the search at full supply with the LO off

@@ -1,0 +1,266 @@
+"""Figures taken from the benches' waveforms.
+
+Each bench writes its waveforms with wrdata (one time column, named
+vectors) and its settings with echo, both into its run folder. The
+functions here turn them into the figures that the benches print.
+"""
+
+import argparse
+import math
+import os
+import sys
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    """A waveform or setting that can't give a figure."""
+
+
+# READING
+
+def read_table(path):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    if not os.path.exists(path):
+        raise MeasureError(f"{path}: missing")
+    with open(path) as handle:
+        header = handle.readline().split()
+        rows = []
+        for number, line in enumerate(handle, start=2):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != len(header):
+                raise MeasureError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
+            try:
+                rows.append([float(field) for field in fields])
+            except ValueError as error:
+                raise MeasureError(f"{path}:{number}: {error}") from None
+    if len(header) < 2 or len(rows) < 2:
+        raise MeasureError(f"{path}: no waveform")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: value not finite")
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise MeasureError(f"{path}: time goes backwards")
+    return {name: data[:, column] for column, name in enumerate(header)}
+
+
+def read_settings(path):
+    """Lines of 'name value' that a deck echoed."""
+    if not os.path.exists(path):
+        raise MeasureError(f"{path}: missing")
+    settings = {}
+    with open(path) as handle:
+        for number, line in enumerate(handle, start=1):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != 2:
+                raise MeasureError(f"{path}:{number}: expected 'name value'")
+            try:
+                settings[fields[0]] = float(fields[1])
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: {fields[1]!r} is no number") from None
+    return settings
+
+
+def column(table, name):
+    for key in table:
+        if key.lower() == name.lower():
+            return table[key]
+    raise MeasureError(f"no vector {name}")
+
+
+# SIGNALS
+
+def uniform(time, value, start, stop, count):
+    """Linear resampling onto count points from start, not reaching stop."""
+    slack = 1e-3 * (stop - start)
+    if start < time[0] - slack or stop > time[-1] + slack or stop <= start:
+        raise MeasureError(f"window {start:g} to {stop:g} s outside the record {time[0]:g} to {time[-1]:g} s")
+    grid = start + (stop - start) * np.arange(count) / count
+    return grid, np.interp(grid, time, value)
+
+
+def tone_amplitude(time, value, frequency, start, periods=1, points_per_period=2000):
+    """Peak amplitude of the component at frequency over whole periods from start."""
+    stop = start + periods / frequency
+    count = int(periods * points_per_period)
+    grid, samples = uniform(time, value, start, stop, count)
+    phasor = np.sum(samples * np.exp(-2j * math.pi * frequency * grid)) * 2 / count
+    return abs(phasor)
+
+
+def window_mean(time, value, start, stop):
+    """Time average over a window, by the trapezoid rule on the simulator's points."""
+    slack = 1e-3 * (stop - start)
+    if start < time[0] - slack or stop > time[-1] + slack or stop <= start:
+        raise MeasureError(f"window {start:g} to {stop:g} s outside the record")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    values = np.interp(points, time, value)
+    return np.trapezoid(values, points) / (stop - start)
+
+
+def crossing(time, value, level, rising=True, after=None):
+    """First time value crosses level in the given direction, after a time."""
+    start = 0 if after is None else np.searchsorted(time, after)
+    for index in range(max(start, 1), len(time)):
+        before, now = value[index - 1], value[index]
+        if (rising and before < level <= now) or (not rising and before > level >= now):
+            share = (level - before) / (now - before)
+            return time[index - 1] + share * (time[index] - time[index - 1])
+    raise MeasureError(f"no {'rising' if rising else 'falling'} crossing of {level:g}")
+
+
+def settle_time(time, value, tolerance, window=2e-9, tail=100e-9, step=0.1e-9):
+    """Time after which the window average stays within tolerance of the tail mean.
+
+    Returns (settle time, tail mean). The settle time is the end of the last
+    window whose average lies outside the band.
+    """
+    end = time[-1]
+    if end - time[0] < tail + window:
+        raise MeasureError("record shorter than the settling tail")
+    final = window_mean(time, value, end - tail, end)
+    starts = np.arange(time[0], end - window, step)
+    cumulative = np.concatenate(([0.0], np.cumsum(np.diff(time) * (value[1:] + value[:-1]) / 2)))
+    averages = (np.interp(starts + window, time, cumulative) - np.interp(starts, time, cumulative)) / window
+    outside = np.nonzero(np.abs(averages - final) > tolerance)[0]
+    if len(outside) == 0:
+        return time[0], final
+    return starts[outside[-1]] + window, final
+
+
+# TRIM
+
+TRIM_CODES = (0, -1, 1, 2, 4, 8, 16, 32, -64, 63)
+
+
+def code_bits(code):
+    """Bits of a signed 7-bit code, bit 0 first."""
+    if not -64 <= code <= 63:
+        raise MeasureError(f"trim code {code} outside -64 to 63")
+    return [(code >> bit) & 1 for bit in range(7)]
+
+
+def trim_figures(levels, agreement=0.5):
+    """Step, ranges and offset before trim from the output at each code of TRIM_CODES.
+
+    The bit weights come from the single-bit codes. The extremes 63 and -1
+    must agree with the sum of the weights within agreement steps, or the
+    weights can't stand for the codes between.
+    """
+    missing = [code for code in TRIM_CODES if code not in levels]
+    if missing:
+        raise MeasureError(f"no level for codes {missing}")
+    base = levels[0]
+    weights = [levels[1 << bit] - base for bit in range(6)] + [levels[-64] - base]
+
+    def predicted(code):
+        return base + sum(weight for weight, bit in zip(weights, code_bits(code)) if bit)
+
+    steps = [abs(predicted(code + 1) - predicted(code)) for code in range(-64, 63)]
+    mean_step = abs(predicted(63) - predicted(-64)) / 127
+    for code in (63, -1):
+        error = abs(predicted(code) - levels[code])
+        if error > agreement * mean_step:
+            raise MeasureError(f"code {code}: bit weights predict {predicted(code):.6g} V, "
+                               f"measured {levels[code]:.6g} V")
+    zero = (levels[0] + levels[-1]) / 2
+    return {
+        "step_mv": max(steps) * 1e3,
+        "range_pos_mv": abs(levels[63] - zero) * 1e3,
+        "range_neg_mv": abs(levels[-64] - zero) * 1e3,
+        "offset_pre_mv": abs(zero) * 1e3,
+        "mean_step_mv": mean_step * 1e3,
+    }
+
+
+# BENCHES
+
+def conv_gain(folder, name, settings, source):
+    table = read_table(os.path.join(folder, name))
+    time = column(table, "time")
+    output = column(table, "v(if_p)") - column(table, "v(if_n)")
+    amplitude = tone_amplitude(time, output, settings["if_hz"], settings["start"], int(settings["periods"]))
+    return 20 * math.log10(amplitude / (settings[source] / 2))
+
+
+def conv(folder):
+    """Gain at -50 dBm, and its drop at -30 dBm."""
+    settings = read_settings(os.path.join(folder, "conv.txt"))
+    gain = conv_gain(folder, "conv.dat", settings, "rf_oc")
+    loud = conv_gain(folder, "conv_loud.dat", settings, "rf_oc_loud")
+    return [("gain_db", gain), ("gain_loud_db", loud), ("compression_db", gain - loud)]
+
+
+def trim(folder):
+    settings = read_settings(os.path.join(folder, "trim.txt"))
+    table = read_table(os.path.join(folder, "trim.dat"))
+    time = column(table, "time")
+    output = column(table, "v(if_p)") - column(table, "v(if_n)")
+    levels = {}
+    for code in TRIM_CODES:
+        key = f"code{code}"
+        if key not in settings:
+            raise MeasureError(f"no window for code {code}")
+        start = settings[key]
+        levels[code] = window_mean(time, output, start, start + settings["average"])
+    return list(trim_figures(levels).items())
+
+
+def cal(folder):
+    settings = read_settings(os.path.join(folder, "cal.txt"))
+    table = read_table(os.path.join(folder, "cal.dat"))
+    time = column(table, "time")
+    output = column(table, "v(if_p)") - column(table, "v(if_n)")
+    supply = settings["vdd"]
+    enable = crossing(time, column(table, "v(en)"), supply / 2)
+    done = crossing(time, column(table, "v(done)"), supply / 2, after=enable)
+    settled, final = settle_time(time, output, 1e-3)
+    end = time[-1]
+    current = window_mean(time, column(table, "i(vdd)"), end - 100e-9, end)
+    return [("settle_us", (max(settled, done) - enable) * 1e6),
+            ("offset_mv", abs(final) * 1e3),
+            ("idd_ma", abs(current) * 1e3)]
+
+
+def whole(folder):
+    settings = read_settings(os.path.join(folder, "whole.txt"))
+    table = read_table(os.path.join(folder, "whole.dat"))
+    time = column(table, "time")
+    output = column(table, "v(if_p)") - column(table, "v(if_n)")
+    tone = settings["tone"]
+    done = crossing(time, column(table, "v(done)"), settings["vdd"] / 2)
+    if done > tone:
+        raise MeasureError(f"calibration done at {done * 1e6:.3f} us, after the tone started")
+    frequency = settings["if_hz"]
+    periods = int(settings["periods"])
+    amplitude = tone_amplitude(time, output, frequency, time[-1] - periods / frequency, periods)
+    return [("gain_db", 20 * math.log10(amplitude / (settings["rf_oc"] / 2))),
+            ("offset_mv", abs(window_mean(time, output, tone - 100e-9, tone)) * 1e3),
+            ("done_us", done * 1e6)]
+
+
+BENCHES = {"conv": conv, "trim": trim, "cal": cal, "whole": whole}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Print a bench's figures from its run folder.")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
+    arguments = parser.parse_args(argv)
+    try:
+        figures = BENCHES[arguments.bench](arguments.folder)
+    except MeasureError as error:
+        print(f"{arguments.bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,193 @@
+import math
+import os
+
+import numpy as np
+import pytest
+
+from promixcal import measure
+from promixcal.measure import MeasureError
+
+
+def uneven_time(stop, count, seed=1):
+    steps = np.random.default_rng(seed).uniform(0.5, 1.5, count)
+    return np.concatenate(([0.0], np.cumsum(steps))) * stop / np.sum(steps)
+
+
+# TONE
+
+def test_tone_amplitude_picks_the_if_tone_out_of_lo_feedthrough():
+    time = uneven_time(400e-9, 40000)
+    value = 0.3 + 12e-3 * np.sin(2 * math.pi * 5e6 * time + 0.4) + 50e-3 * np.sin(2 * math.pi * 2.445e9 * time)
+    amplitude = measure.tone_amplitude(time, value, 5e6, 0.0, periods=2)
+    assert amplitude == pytest.approx(12e-3, rel=0.01)
+
+
+def test_tone_amplitude_of_a_doubled_tone_doubles():
+    time = uneven_time(200e-9, 20000)
+    single = measure.tone_amplitude(time, 1e-3 * np.cos(2 * math.pi * 5e6 * time), 5e6, 0.0)
+    double = measure.tone_amplitude(time, 2e-3 * np.cos(2 * math.pi * 5e6 * time), 5e6, 0.0)
+    assert double / single == pytest.approx(2, rel=0.01)
+
+
+def test_tone_window_outside_the_record_fails():
+    time = np.linspace(0, 100e-9, 1000)
+    with pytest.raises(MeasureError):
+        measure.tone_amplitude(time, np.zeros_like(time), 5e6, 0.0)
+
+
+# CROSSING AND SETTLING
+
+def test_crossing_tells_rising_from_falling():
+    time = np.linspace(0, 100e-9, 1001)
+    value = np.where((time > 20e-9) & (time < 60e-9), 1.8, 0.0)
+    assert measure.crossing(time, value, 0.9) == pytest.approx(20.05e-9, abs=0.1e-9)
+    assert measure.crossing(time, value, 0.9, rising=False) == pytest.approx(60.05e-9, abs=0.1e-9)
+
+
+def test_crossing_that_never_happens_fails():
+    time = np.linspace(0, 1e-6, 100)
+    with pytest.raises(MeasureError):
+        measure.crossing(time, np.zeros_like(time), 0.9)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_settle_time_of_an_exponential(sign):
+    # 50 mV decaying with 10 ns from 100 ns reaches 1 mV after 10 ns ln 50 = 39.1 ns
+    time = np.linspace(0, 600e-9, 60001)
+    value = 4e-3 + sign * 50e-3 * np.exp(-np.clip(time - 100e-9, 0, None) / 10e-9) * (time >= 100e-9)
+    settled, final = measure.settle_time(time, value, 1e-3)
+    assert final == pytest.approx(4e-3, abs=1e-5)
+    assert settled == pytest.approx(100e-9 + 39.1e-9 + 1e-9, abs=1.5e-9)
+
+
+def test_settle_time_sees_a_late_glitch():
+    time = np.linspace(0, 600e-9, 60001)
+    value = np.where((time > 400e-9) & (time < 410e-9), 5e-3, 0.0)
+    settled, _ = measure.settle_time(time, value, 1e-3)
+    # the 2 ns average still holds more than 1 mV of it until 411.6 ns
+    assert settled == pytest.approx(411.6e-9, abs=0.2e-9)
+
+
+def test_settle_time_needs_a_tail():
+    time = np.linspace(0, 50e-9, 100)
+    with pytest.raises(MeasureError):
+        measure.settle_time(time, np.zeros_like(time), 1e-3)
+
+
+# TRIM
+
+def ideal_levels(step, offset, weights=None):
+    weights = weights or [step * (1 << bit) for bit in range(6)] + [-64 * step]
+    levels = {}
+    for code in measure.TRIM_CODES:
+        bits = measure.code_bits(code)
+        levels[code] = offset - step / 2 - sum(w for w, b in zip(weights, bits) if b)
+    return levels
+
+
+def test_trim_figures_of_an_ideal_dac():
+    figures = measure.trim_figures(ideal_levels(2.1e-3, 13e-3))
+    assert figures["step_mv"] == pytest.approx(2.1, rel=1e-6)
+    assert figures["range_pos_mv"] == pytest.approx(63.5 * 2.1, rel=1e-6)
+    assert figures["range_neg_mv"] == pytest.approx(63.5 * 2.1, rel=1e-6)
+    assert figures["offset_pre_mv"] == pytest.approx(13, rel=1e-6)
+
+
+def test_trim_offset_is_a_magnitude():
+    figures = measure.trim_figures(ideal_levels(2.1e-3, -13e-3))
+    assert figures["offset_pre_mv"] == pytest.approx(13, rel=1e-6)
+
+
+@pytest.mark.parametrize("heavy", [4, 5])
+def test_trim_step_is_the_worst_carry(heavy):
+    # one heavy bit makes the carry into it the largest step, whichever it is
+    step = 2e-3
+    weights = [step * (1 << bit) for bit in range(6)] + [-64 * step]
+    weights[heavy] += 1.5e-3 if heavy == 4 else 2.5e-3
+    figures = measure.trim_figures(ideal_levels(step, 0, weights), agreement=3)
+    assert figures["step_mv"] == pytest.approx(2 + (1.5 if heavy == 4 else 2.5), rel=1e-6)
+
+
+def test_trim_reversed_bit_gives_a_large_step():
+    step = 2e-3
+    weights = [step * (1 << bit) for bit in range(6)] + [-64 * step]
+    weights[5] = -weights[5]
+    figures = measure.trim_figures(ideal_levels(step, 0, weights), agreement=100)
+    assert figures["step_mv"] > 60
+
+
+def test_trim_extremes_that_disagree_with_the_weights_fail():
+    levels = ideal_levels(2.1e-3, 0)
+    levels[63] += 5e-3
+    with pytest.raises(MeasureError):
+        measure.trim_figures(levels)
+
+
+def test_trim_missing_code_fails():
+    levels = ideal_levels(2.1e-3, 0)
+    del levels[-64]
+    with pytest.raises(MeasureError):
+        measure.trim_figures(levels)
+
+
+def test_code_bits_are_twos_complement():
+    assert measure.code_bits(-1) == [1] * 7
+    assert measure.code_bits(-64) == [0] * 6 + [1]
+    assert measure.code_bits(63) == [1] * 6 + [0]
+    with pytest.raises(MeasureError):
+        measure.code_bits(64)
+
+
+# FILES
+
+def write_table(path, names, columns):
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in zip(*columns):
+            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+
+
+def test_conv_end_to_end(tmp_path):
+    time = uneven_time(600e-9, 60000)
+    for name, gain, source in (("conv.dat", 22, 2e-3), ("conv_loud.dat", 21.2, 20e-3)):
+        amplitude = 10 ** (gain / 20) * source / 2
+        write_table(tmp_path / name, ["time", "v(if_p)", "v(if_n)"],
+                    [time, 1.2 + amplitude / 2 * np.sin(2 * math.pi * 5e6 * time),
+                     1.2 - amplitude / 2 * np.sin(2 * math.pi * 5e6 * time)])
+    (tmp_path / "conv.txt").write_text("rf_oc 0.002\nif_hz 5e6\nstart 200e-9\nperiods 2\nrf_oc_loud 0.02\n")
+    figures = dict(measure.conv(str(tmp_path)))
+    assert figures["gain_db"] == pytest.approx(22, abs=0.05)
+    assert figures["gain_loud_db"] == pytest.approx(21.2, abs=0.05)
+    assert figures["compression_db"] == pytest.approx(0.8, abs=0.05)
+
+
+def test_cal_end_to_end(tmp_path):
+    time = np.linspace(0, 1.7e-6, 17001)
+    enable, done = 313.7e-9, 1.2e-6
+    output = 3e-3 + 40e-3 * np.exp(-np.clip(time - 1.0e-6, 0, None) / 5e-9)
+    write_table(tmp_path / "cal.dat", ["time", "v(if_p)", "v(if_n)", "v(en)", "v(done)", "i(vdd)"],
+                [time, 1.2 + output, np.full_like(time, 1.2), 1.8 * (time > enable),
+                 1.8 * (time > done), np.full_like(time, -7.5e-3)])
+    (tmp_path / "cal.txt").write_text("vdd 1.8\n")
+    values = dict(measure.cal(str(tmp_path)))
+    assert values["settle_us"] == pytest.approx((done - enable) * 1e6, abs=0.01)
+    assert values["offset_mv"] == pytest.approx(3, abs=0.01)
+    assert values["idd_ma"] == pytest.approx(7.5, abs=0.01)
+
+
+def test_garbled_table_fails(tmp_path):
+    (tmp_path / "conv.dat").write_text("time v(if_p) v(if_n)\n0 1 1\n1e-9 1 nan-ish\n")
+    (tmp_path / "conv.txt").write_text("rf_oc 0.002\nif_hz 5e6\nstart 200e-9\nperiods 2\n")
+    with pytest.raises(MeasureError):
+        measure.conv(str(tmp_path))
+
+
+def test_missing_files_fail(tmp_path):
+    for bench in ("conv", "trim", "cal", "whole"):
+        with pytest.raises(MeasureError):
+            measure.BENCHES[bench](str(tmp_path))
+
+
+def test_command_line_exits_non_zero_on_a_missing_run(tmp_path, capsys):
+    assert measure.main(["conv", "--folder", str(tmp_path)]) == 1
+    assert "missing" in capsys.readouterr().err
