@@ -108,15 +108,22 @@ Second review
      - cal started from a near-zero offset, so a calibration loop with
        swapped trim bits would still end near 1 mV.
      - serious
-     - cal plants an offset of about 50 mV with unequal kit resistors from
-       if_p and if_n to ground, and runs once with each sign.
-     - cal at every corner, both signs (offset_after_trim,
-       calibration_time)
+     - cal plants an offset of about 50 mV (40 to 60 mV over the corners)
+       with unequal kit resistors from if_p and if_n to ground, and cal_neg
+       plants the other sign.
+     - cal and cal_neg at every corner (offset_after_trim,
+       offset_after_trim_negative, calibration_time,
+       calibration_time_negative). Two one-off cal runs at tt outside CI
+       (2026-12-20, schematic), with trim[5:0] reversed between the logic
+       and the DAC in a copy, showed the case: with equal resistors cal
+       read 1.04 mV and passed, with the planted offset 15.5 mV and failed.
    * - 2
      - With en high through a 100 us ramp, bias_ready at 1.1 V lets the
        search run on a starved IF chain and hold a wrong code.
      - serious
      - bias_ready also waits for the supply to pass a trip point below
        1.62 V at every corner.
-     - startup with the 100 us ramp: supply at which bias_ready rises, and
-       the offset after the search at full supply with the LO off
+     - startup at every corner: supply at which bias_ready rises on the
+       100 us ramp (bias_ready_supply, at most 1.6 V), and the offset at
+       full supply after the search that the ramp started, LO off
+       (offset_after_ramp)

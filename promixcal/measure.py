@@ -1,10 +1,3 @@
-"""Figures taken from the benches' waveforms.
-
-Each bench writes its waveforms with wrdata (one time column, named
-vectors) and its settings with echo, both into its run folder. The
-functions here turn them into the figures that the benches print.
-"""
-
 import argparse
 import math
 import os
@@ -180,27 +173,31 @@ def trim_figures(levels, agreement=0.5):
 
 # BENCHES
 
-def conv_gain(folder, name, settings, source):
-    table = read_table(os.path.join(folder, name))
-    time = column(table, "time")
+def load(folder, name, data=None):
+    """Settings, columns, time and differential IF output of a bench's run."""
+    settings = read_settings(os.path.join(folder, f"{name}.txt"))
+    table = read_table(os.path.join(folder, f"{data or name}.dat"))
     output = column(table, "v(if_p)") - column(table, "v(if_n)")
-    amplitude = tone_amplitude(time, output, settings["if_hz"], settings["start"], int(settings["periods"]))
-    return 20 * math.log10(amplitude / (settings[source] / 2))
+    return settings, table, column(table, "time"), output
+
+
+def gain_db(amplitude, open_circuit):
+    """IF amplitude over the RF voltage that the source puts on a matched input."""
+    return 20 * math.log10(amplitude / (open_circuit / 2))
 
 
 def conv(folder):
     """Gain at -50 dBm, and its drop at -30 dBm."""
-    settings = read_settings(os.path.join(folder, "conv.txt"))
-    gain = conv_gain(folder, "conv.dat", settings, "rf_oc")
-    loud = conv_gain(folder, "conv_loud.dat", settings, "rf_oc_loud")
-    return [("gain_db", gain), ("gain_loud_db", loud), ("compression_db", gain - loud)]
+    gains = []
+    for data, source in (("conv", "rf_oc"), ("conv_loud", "rf_oc_loud")):
+        settings, _, time, output = load(folder, "conv", data)
+        amplitude = tone_amplitude(time, output, settings["if_hz"], settings["start"], int(settings["periods"]))
+        gains.append(gain_db(amplitude, settings[source]))
+    return [("gain_db", gains[0]), ("gain_loud_db", gains[1]), ("compression_db", gains[0] - gains[1])]
 
 
 def trim(folder):
-    settings = read_settings(os.path.join(folder, "trim.txt"))
-    table = read_table(os.path.join(folder, "trim.dat"))
-    time = column(table, "time")
-    output = column(table, "v(if_p)") - column(table, "v(if_n)")
+    settings, _, time, output = load(folder, "trim")
     levels = {}
     for code in TRIM_CODES:
         key = f"code{code}"
@@ -212,10 +209,7 @@ def trim(folder):
 
 
 def cal(folder):
-    settings = read_settings(os.path.join(folder, "cal.txt"))
-    table = read_table(os.path.join(folder, "cal.dat"))
-    time = column(table, "time")
-    output = column(table, "v(if_p)") - column(table, "v(if_n)")
+    settings, table, time, output = load(folder, "cal")
     supply = settings["vdd"]
     enable = crossing(time, column(table, "v(en)"), supply / 2)
     done = crossing(time, column(table, "v(done)"), supply / 2, after=enable)
@@ -228,10 +222,8 @@ def cal(folder):
 
 
 def whole(folder):
-    settings = read_settings(os.path.join(folder, "whole.txt"))
-    table = read_table(os.path.join(folder, "whole.dat"))
-    time = column(table, "time")
-    output = column(table, "v(if_p)") - column(table, "v(if_n)")
+    """Gain over the last IF periods, once the search that the ramp started has ended."""
+    settings, table, time, output = load(folder, "whole")
     tone = settings["tone"]
     done = crossing(time, column(table, "v(done)"), settings["vdd"] / 2)
     if done > tone:
@@ -239,7 +231,7 @@ def whole(folder):
     frequency = settings["if_hz"]
     periods = int(settings["periods"])
     amplitude = tone_amplitude(time, output, frequency, time[-1] - periods / frequency, periods)
-    return [("gain_db", 20 * math.log10(amplitude / (settings["rf_oc"] / 2))),
+    return [("gain_db", gain_db(amplitude, settings["rf_oc"])),
             ("offset_mv", abs(window_mean(time, output, tone - 100e-9, tone)) * 1e3),
             ("done_us", done * 1e6)]
 

@@ -191,3 +191,27 @@ def test_missing_files_fail(tmp_path):
 def test_command_line_exits_non_zero_on_a_missing_run(tmp_path, capsys):
     assert measure.main(["conv", "--folder", str(tmp_path)]) == 1
     assert "missing" in capsys.readouterr().err
+
+
+def write_whole(folder, done):
+    time = uneven_time(4.2e-6, 200000)
+    amplitude = 10 ** (23 / 20) * 1e-3
+    tone = 3.6e-6
+    signal = 2e-3 + amplitude / 2 * np.sin(2 * math.pi * 5e6 * time) * (time > tone)
+    write_table(folder / "whole.dat", ["time", "v(if_p)", "v(if_n)", "v(done)"],
+                [time, 1.2 + signal, 1.2 - signal, 1.8 * (time > done)])
+    (folder / "whole.txt").write_text(f"vdd 1.8\ntone {tone}\nrf_oc 0.002\nif_hz 5e6\nperiods 2\n")
+
+
+def test_whole_end_to_end(tmp_path):
+    write_whole(tmp_path, done=3.0e-6)
+    figures = dict(measure.whole(str(tmp_path)))
+    assert figures["gain_db"] == pytest.approx(23, abs=0.05)
+    assert figures["offset_mv"] == pytest.approx(4, abs=0.01)
+    assert figures["done_us"] == pytest.approx(3.0, abs=0.001)
+
+
+def test_whole_fails_when_the_search_ends_after_the_tone(tmp_path):
+    write_whole(tmp_path, done=3.7e-6)
+    with pytest.raises(MeasureError):
+        measure.whole(str(tmp_path))

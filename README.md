@@ -23,7 +23,36 @@ successive-approximation search through a StrongARM comparator sets a signed
 
 ## Results
 
-RESULTS_TABLE
+All figures come from schematic simulation with junction areas and estimated
+wire loads, since no block is drawn yet, in the sign-off run that CI made on
+2026-12-20 (`signoff run signoff/promixcal.toml`, schematic), at the corner of
+each column. The corners are the specification's: tt (1.8 V, 27 C), ss_hot
+(1.62 V, 85 C), ss_cold (1.62 V, -40 C) and ff_cold (1.98 V, -40 C), with
+the passives following the transistors.
+
+| row | limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| conversion gain, -50 dBm (dB) | at least 14 | 23.20 | 23.64 | 24.51 | 24.39 |
+| gain drop at -30 dBm (dB) | printed | 0.035 | 0.043 | 0.058 | 0.067 |
+| LNA noise figure, worst in band (dB) | at most 5 | 3.09 | 4.28 | 2.82 | 1.89 |
+| S11, worst in band (dB) | at most -8 (stretch -10) | -24.6 | -16.1 | -18.0 | -10.2 |
+| trim step (mV) | at most 3 | 2.10 | 2.39 | 1.79 | 1.72 |
+| trim range, positive and negative (mV) | at least 90 | 133.1 | 150.8 | 113.7 | 109.0 |
+| offset before trim (mV) | printed | 0.0004 | 0.0010 | 0.0005 | 0.0004 |
+| offset after trim, planted offset of each sign (mV) | at most 6 | 0.72 | 1.17 | 0.92 | 0.97 |
+| calibration time from en (us) | at most 1.2 | 0.890 | 0.893 | 0.890 | 0.890 |
+| supply current after calibration (mA) | at most 10.5 at tt | 7.10 | | | |
+| bias start-up after 1 us and 100 us ramps (us) | at most 2 | 0 | 0 | 0 | 0 |
+| supply at which bias_ready rises, 100 us ramp (V) | at most 1.6 | 1.481 | 1.502 | 1.488 | 1.468 |
+| offset after a search started during the ramp, LO off (mV) | at most 6 | 1.00 | 1.21 | 0.85 | 0.86 |
+| whole circuit: ramp, calibration, then conversion gain (dB) | at least 14 at tt | 23.31 | | | |
+
+The offset before trim is near zero because the corner runs carry no
+mismatch. The calibration benches therefore plant an offset of about 50 mV
+of either sign with unequal kit resistors at the IF outputs (40 to 60 mV over
+the corners), and the search removes it to the figures above. The mismatch
+run, the model's agreement and its input compression point (a stretch row),
+and the extracted core are still open (see Open items).
 
 ## Ports
 
