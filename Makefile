@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG = signoff/promixcal.toml
 
-.PHONY: all setup rtl unit signoff test main clean
+.PHONY: all setup rtl unit signoff test main plots clean
 
 all: rtl
 
@@ -29,3 +29,8 @@ main: setup rtl
 
 clean:
 	rm -rf build
+
+# doc/calibration.png and doc/trim.png from the last signoff run (needs matplotlib)
+plots:
+	$(PYTHON) -m pip install --no-cache-dir --disable-pip-version-check -q -r requirements-plots.txt
+	$(PYTHON) -m promixcal.plots

@@ -107,6 +107,12 @@ def crossing(time, value, level, rising=True, after=None):
     raise MeasureError(f"no {'rising' if rising else 'falling'} crossing of {level:g}")
 
 
+def window_averages(time, value, starts, window):
+    """Averages over windows of one length starting at each of starts."""
+    cumulative = np.concatenate(([0.0], np.cumsum(np.diff(time) * (value[1:] + value[:-1]) / 2)))
+    return (np.interp(starts + window, time, cumulative) - np.interp(starts, time, cumulative)) / window
+
+
 def settle_time(time, value, tolerance, window=2e-9, tail=100e-9, step=0.1e-9):
     """Time after which the window average stays within tolerance of the tail mean.
 
@@ -118,8 +124,7 @@ def settle_time(time, value, tolerance, window=2e-9, tail=100e-9, step=0.1e-9):
         raise MeasureError("record shorter than the settling tail")
     final = window_mean(time, value, end - tail, end)
     starts = np.arange(time[0], end - window, step)
-    cumulative = np.concatenate(([0.0], np.cumsum(np.diff(time) * (value[1:] + value[:-1]) / 2)))
-    averages = (np.interp(starts + window, time, cumulative) - np.interp(starts, time, cumulative)) / window
+    averages = window_averages(time, value, starts, window)
     outside = np.nonzero(np.abs(averages - final) > tolerance)[0]
     if len(outside) == 0:
         return time[0], final
