@@ -5,7 +5,9 @@ CONFIG = signoff/promixcal.toml
 
 all: rtl
 
-setup:
+setup: build/.setup
+
+build/.setup: .ci/install requirements.txt
 	bash .ci/install
 
 rtl: build/sar.vvp
