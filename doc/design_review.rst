@@ -6,7 +6,9 @@ the plan and the specification followed. Every finding that held is listed
 here with its fix and the run that shows the fix holds. Runs are benches of
 ``signoff/promixcal.toml`` unless named otherwise. Findings whose part is not
 built yet name the bench that will cover them, and that bench stands in
-``signoff/pending``.
+``signoff/pending``. Figures in the fix and covering-run columns come from
+CI's sign-off run of 2026-12-20 on the schematic, unless a row names another
+run. Figures in the failing-case column are the reviews' own hand estimates.
 
 First review
 ------------
