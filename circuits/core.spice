@@ -1,5 +1,5 @@
 .subckt core sec_p sec_n ct lo_p lo_n if_p if_n trim0 trim1 trim2 trim3 trim4 trim5 trim6
-+ cmp_en cmp clk ib_tail ib_if ib_dac ib_lo vdd vss wire=1
++ cmp_en cmp clk ib_tail ib_if ib_dac ib_lo vdd vss
 
 * MIXER
 Xquad sec_p sec_n lo_p lo_n mix_p mix_n ib_lo vdd vss quad
@@ -9,12 +9,4 @@ Xtrim mix_p mix_n trim0 trim1 trim2 trim3 trim4 trim5 trim6 cmp_en ib_dac vdd vs
 * IF PATH
 Xifamp mix_p mix_n if_p if_n ib_if vdd vss ifamp
 Xcmp if_p if_n clk cmp_en cmp vdd vss comparator
-
-* WIRE LOADS
-* Estimates for the routing between blocks, dropped once the core is extracted.
-Cw_mix_p mix_p vss {wire*20f}
-Cw_mix_n mix_n vss {wire*20f}
-Cw_if_p if_p vss {wire*15f}
-Cw_if_n if_n vss {wire*15f}
-Cw_ct ct vss {wire*10f}
 .ends core

@@ -4,7 +4,7 @@
 Xlna rf_in lna_out ib_lna vdd vss lna
 Xxfmr lna_out vdd sec_p ct sec_n transformer
 Xcore sec_p sec_n ct lo_p lo_n if_p if_n trim0 trim1 trim2 trim3 trim4 trim5 trim6
-+ cmp_en cmp clk ib_tail ib_if ib_dac ib_lo vdd vss core wire={wire}
++ cmp_en cmp clk ib_tail ib_if ib_dac ib_lo vdd vss core
 Xbias ib_lna ib_tail ib_if ib_dac ib_lo bias_ready vdd vss bias
 
 * WIRE LOADS

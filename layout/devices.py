@@ -1,0 +1,227 @@
+"""Device and wiring primitives for the drawn core, on SKY130 layers, in um."""
+import math
+
+import klayout.db as db
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
+    "polyres": (66, 13), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20),
+    "rpm": (86, 20), "licon": (66, 44), "li": (67, 20), "mcon": (67, 44),
+    "met1": (68, 20), "via1": (68, 44), "met2": (69, 20), "via2": (69, 44),
+    "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
+    "subcut": (81, 53),
+}
+PIN_DATATYPE = 16
+METALS = ["li", "met1", "met2", "met3", "met4"]
+
+# CUTS BETWEEN LAYERS
+# size, space, enclosure by the lower and by the upper layer
+CUTS = {
+    ("li", "met1"): ("mcon", 0.17, 0.19, 0.0, 0.06),
+    ("met1", "met2"): ("via1", 0.15, 0.17, 0.085, 0.085),
+    ("met2", "met3"): ("via2", 0.2, 0.2, 0.085, 0.065),
+    ("met3", "met4"): ("via3", 0.2, 0.2, 0.09, 0.065),
+}
+MIN_WIDTH = {"li": 0.17, "met1": 0.14, "met2": 0.14, "met3": 0.3, "met4": 0.3}
+
+
+def grid(value):
+    return int(round(value * 1000 / 5)) * 5
+
+
+class Canvas:
+    """One cell of a layout, drawn in um on a 5 nm grid."""
+
+    def __init__(self, layout, cell):
+        self.layout = layout
+        self.cell = cell
+        self.index = {}
+
+    def layer(self, name, datatype=None):
+        number, default = LAYERS[name]
+        key = (number, default if datatype is None else datatype)
+        if key not in self.index:
+            self.index[key] = self.layout.layer(*key)
+        return self.index[key]
+
+    def box(self, name, x0, y0, x1, y1):
+        x0, x1 = sorted((x0, x1))
+        y0, y1 = sorted((y0, y1))
+        self.cell.shapes(self.layer(name)).insert(db.Box(grid(x0), grid(y0), grid(x1), grid(y1)))
+        return (x0, y0, x1, y1)
+
+    def cuts(self, name, x0, y0, x1, y1, size, space):
+        """An array of square cuts centred in the box; at least one."""
+        pitch = size + space
+        across = max(1, int(math.floor((x1 - x0 - size) / pitch + 1e-6)) + 1)
+        up = max(1, int(math.floor((y1 - y0 - size) / pitch + 1e-6)) + 1)
+        left = (x0 + x1) / 2 - ((across - 1) * pitch + size) / 2
+        bottom = (y0 + y1) / 2 - ((up - 1) * pitch + size) / 2
+        for i in range(across):
+            for j in range(up):
+                x = left + i * pitch
+                y = bottom + j * pitch
+                self.box(name, x, y, x + size, y + size)
+
+    def via(self, lower, upper, x0, y0, x1, y1):
+        """Cuts from lower to upper metal over the box, every layer between covered."""
+        low = METALS.index(lower)
+        high = METALS.index(upper)
+        for step in range(low, high):
+            bottom, top = METALS[step], METALS[step + 1]
+            cut, size, space, enclosure_low, enclosure_high = CUTS[(bottom, top)]
+            enclosure = max(enclosure_low, enclosure_high)
+            cx, cy = (x0 + x1) / 2, (y0 + y1) / 2
+            half_x = max((x1 - x0) / 2, size / 2 + enclosure)
+            half_y = max((y1 - y0) / 2, size / 2 + enclosure)
+            self.box(bottom, cx - half_x, cy - half_y, cx + half_x, cy + half_y)
+            self.box(top, cx - half_x, cy - half_y, cx + half_x, cy + half_y)
+            self.cuts(cut, cx - half_x + enclosure, cy - half_y + enclosure,
+                      cx + half_x - enclosure, cy + half_y - enclosure, size, space)
+
+    def pin(self, metal, name, x0, y0, x1, y1):
+        """A port: pin shape and its text on the metal's pin datatype, over drawn metal."""
+        self.box(metal, x0, y0, x1, y1)
+        layer = self.layer(metal, PIN_DATATYPE)
+        self.cell.shapes(layer).insert(db.Box(grid(x0), grid(y0), grid(x1), grid(y1)))
+        centre = db.Trans(grid((x0 + x1) / 2), grid((y0 + y1) / 2))
+        self.cell.shapes(layer).insert(db.Text(name, centre))
+
+
+# TRANSISTORS
+
+SD_END = 0.31                  # diffusion past the outer gate
+SD_INNER = 0.33                # diffusion between gates
+LICON = 0.17
+
+
+def mos(canvas, x, y, w, l, nf, kind="n", gate="top"):
+    """A multi-finger MOS with its lower-left diffusion corner at (x, y).
+
+    Source and drain alternate from the left, starting with a source.
+    Returns the x centres of the source/drain strips (met1, from y to y + w)
+    and the gate bar boxes on met1, above or below the diffusion.
+    """
+    length = 2 * SD_END + nf * l + (nf - 1) * SD_INNER
+    canvas.box("diff", x, y, x + length, y + w)
+    canvas.box("nsdm" if kind == "n" else "psdm", x - 0.125, y - 0.125, x + length + 0.125, y + w + 0.125)
+
+    gates = [x + SD_END + i * (l + SD_INNER) for i in range(nf)]
+    strips = [x + 0.145] + [g + l + SD_INNER / 2 for g in gates[:-1]] + [x + length - 0.145]
+
+    # source and drain contacts
+    count = int(math.floor((w - 0.15 - LICON) / 0.34 + 1e-6)) + 1
+    span = (count - 1) * 0.34 + LICON
+    low = y + (w - span) / 2
+    li_low, li_high = low - 0.08, low + span + 0.08
+    if li_high - li_low < 0.36:
+        middle = (li_low + li_high) / 2
+        li_low, li_high = middle - 0.18, middle + 0.18
+    for cx in strips:
+        for i in range(count):
+            canvas.box("licon", cx - 0.085, low + i * 0.34, cx + 0.085, low + i * 0.34 + LICON)
+        canvas.box("li", cx - 0.085, li_low, cx + 0.085, li_high)
+        canvas.cuts("mcon", cx - 0.085, y + 0.1, cx + 0.085, y + w - 0.1, 0.17, 0.19)
+        canvas.box("met1", cx - 0.115, y, cx + 0.115, y + w)
+
+    # gate fingers and bars
+    sides = {"top": [1], "bottom": [-1], "both": [1, -1]}[gate]
+    bottom = y - 0.13 if 1 in sides and -1 not in sides else y - 0.11
+    top = y + w + 0.13 if -1 in sides and 1 not in sides else y + w + 0.11
+    for g in gates:
+        canvas.box("poly", g, bottom, g + l, top)
+    bars = []
+    left = min(gates[0], (gates[0] + gates[-1] + l) / 2 - 0.165)
+    right = max(gates[-1] + l, (gates[0] + gates[-1] + l) / 2 + 0.165)
+    for side in sides:
+        edge = y + w if side > 0 else y
+        # poly contacts 0.235 from the diffusion, which pdiff needs
+        near, far = edge + side * 0.11, edge + side * 0.485
+        canvas.box("poly", left, near, right, far)
+        licon_near = edge + side * 0.235
+        licon_far = edge + side * 0.405
+        across = max(1, int(math.floor((right - left - 0.16 - LICON) / 0.34 + 1e-6)) + 1)
+        first = (left + right) / 2 - ((across - 1) * 0.34 + LICON) / 2
+        for i in range(across):
+            canvas.box("licon", first + i * 0.34, licon_near, first + i * 0.34 + LICON, licon_far)
+        last = first + (across - 1) * 0.34 + LICON
+        canvas.box("npc", first - 0.1, licon_near - side * 0.1, last + 0.1, licon_far + side * 0.1)
+        canvas.box("li", first - 0.08, licon_near, last + 0.08, licon_far)
+        canvas.cuts("mcon", first - 0.08, min(licon_near, licon_far), last + 0.08, max(licon_near, licon_far), 0.17, 0.19)
+        bars.append(canvas.box("met1", first - 0.11, edge + side * 0.205, last + 0.11, edge + side * 0.435))
+    return {"strips": strips, "gates": gates, "bars": bars, "length": length,
+            "box": (x, y, x + length, y + w)}
+
+
+def tap(canvas, x0, y0, x1, y1, kind="p"):
+    """A substrate (p) or well (n) tap with contacts up to met1. Short side at least 0.17."""
+    canvas.box("tap", x0, y0, x1, y1)
+    canvas.box("psdm" if kind == "p" else "nsdm", x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+    if x1 - x0 >= y1 - y0:
+        canvas.cuts("licon", x0 + 0.12, y0, x1 - 0.12, y1, LICON, 0.17)
+    else:
+        canvas.cuts("licon", x0, y0 + 0.12, x1, y1 - 0.12, LICON, 0.17)
+    canvas.box("li", x0, y0, x1, y1)
+    canvas.cuts("mcon", x0 + 0.06, y0 + 0.06, x1 - 0.06, y1 - 0.06, 0.17, 0.19)
+    canvas.box("met1", x0, y0, x1, y1)
+
+
+def ring(canvas, x0, y0, x1, y1, width=0.34, kind="p"):
+    """A closed tap ring whose outer edge is the box."""
+    tap(canvas, x0, y0, x1, y0 + width, kind)
+    tap(canvas, x0, y1 - width, x1, y1, kind)
+    tap(canvas, x0, y0 + width, x0 + width, y1 - width, kind)
+    tap(canvas, x1 - width, y0 + width, x1, y1 - width, kind)
+
+
+# POLY RESISTOR
+
+HEAD = 2.08                    # contact region at each end
+
+
+def slots(w):
+    return max(1, int((w + 0.1) / 0.71))
+
+
+def res_high_po(canvas, x, y, w, body):
+    """A vertical res_high_po strip, lower-left poly corner at (x, y).
+
+    Returns the met1 boxes of the bottom and top heads. The body (l of the
+    device) lies between them.
+    """
+    top = y + body + 2 * HEAD
+    canvas.box("poly", x, y, x + w, top)
+    canvas.box("polyres", x, y + HEAD, x + w, y + HEAD + body)
+    canvas.box("rpm", x - 0.2, y - 0.2, x + w + 0.2, top + 0.2)
+    canvas.box("psdm", x - 0.11, y - 0.11, x + w + 0.11, top + 0.11)
+    canvas.box("npc", x - 0.095, y - 0.095, x + w + 0.095, top + 0.095)
+    heads = []
+    count = slots(w)
+    for start, end in ((y + HEAD - 0.08, y), (y + HEAD + body + 0.08, top)):
+        low, high = sorted((start, end))
+        slot_low = y + 0.08 if end == y else y + HEAD + body
+        for i in range(count):
+            cx = x + w / 2 + (i - (count - 1) / 2) * 0.71
+            canvas.box("licon", cx - 0.095, slot_low, cx + 0.095, slot_low + 2.0)
+        canvas.box("li", x, low, x + w, high)
+        margin = min(0.05, (w - 0.23) / 2)
+        canvas.cuts("mcon", x + margin + 0.03, low + 0.06, x + w - margin - 0.03, high - 0.06, 0.17, 0.19)
+        heads.append(canvas.box("met1", x + margin, low + 0.025, x + w - margin, high - 0.03))
+    return {"bottom": heads[0], "top": heads[1], "box": (x, y, x + w, top)}
+
+
+# MIM CAPACITOR
+
+def mim(canvas, x, y, w, l):
+    """A cap_mim_m3_1 of w by l with capm's lower-left corner at (x, y).
+
+    The top plate is met4 over capm; the bottom plate is met3, brought up
+    to a met4 strip on the right. Returns both met4 boxes.
+    """
+    canvas.box("capm", x, y, x + w, y + l)
+    canvas.box("met3", x - 0.2, y - 0.2, x + w + 1.66, y + l + 0.2)
+    top = canvas.box("met4", x + 0.195, y + 0.195, x + w - 0.195, y + l - 0.195)
+    canvas.cuts("via3", x + 0.3, y + 0.3, x + w - 0.3, y + l - 0.3, 0.2, 0.2)
+    canvas.cuts("via3", x + w + 1.3, y + 0.1, x + w + 1.5, y + l - 0.1, 0.2, 0.2)
+    bottom = canvas.box("met4", x + w + 1.16, y - 0.14, x + w + 1.64, y + l + 0.14)
+    return {"top": top, "bottom": bottom, "box": (x - 0.2, y - 0.2, x + w + 1.66, y + l + 0.2)}
