@@ -26,6 +26,7 @@ tran 1n $&stop 0 5n
 let supply_current = -i(vdd)
 let half = supply/2
 meas tran current_at when supply_current=4m rise=1
+meas tran peak_current max supply_current
 meas tran ready_at when v(xdut.bias_ready)=$&half rise=1
 meas tran ready_vdd find v(vdd) when v(xdut.bias_ready)=$&half rise=1
 meas tran done_at when v(done)=$&half rise=1
@@ -38,6 +39,7 @@ if time_us < 0
 end
 let offset_mv = abs(offset_v)*1e3
 let ready_us = ready_at*1e6
-print time_us ready_us offset_mv
+let peak_ma = peak_current*1e3
+print time_us ready_us offset_mv peak_ma
 .endc
 .end

@@ -3,15 +3,16 @@
 * REFERENCE CORE
 * The pair runs in weak inversion, so the core current is about U_T ln(8) over R_b and tracks
 * absolute temperature over res_high_po. Both pairs are cascoded to hold line sensitivity near 0.3 %/V.
-XMP1 core_left pgate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; unit 2.5 uA, W/L 8 keeps Vsg low for full current from 1.3 V
-XMP2 core_right pgate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMC1 ngate pcas core_left vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMC2 pgate pcas core_right vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMN1 left_foot ngate vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 m=8 mult=8 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; W/L 80 holds the pair in weak inversion
-XMN2 right_foot ngate rsrc vss sky130_fd_pr__nfet_01v8 w=10 l=1 m=64 mult=64 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; K = 8
-XMNC1 ngate ncas left_foot vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 m=4 mult=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMNC2 pgate ncas right_foot vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 m=4 mult=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; keeps the K device off the supply
-XRB rsrc vss vss sky130_fd_pr__res_high_po w=1 l=80 ; R_b 26.4 kohm sets 2.5 uA at 27 C
+* Each branch is four 2.5 uA units, because the mirror devices' mismatch moves every output at once.
+XMP1 core_left pgate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 m=4 mult=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; unit 2.5 uA, W/L 8 keeps Vsg low for full current from 1.3 V
+XMP2 core_right pgate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 m=4 mult=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMC1 ngate pcas core_left vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 m=4 mult=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMC2 pgate pcas core_right vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 m=4 mult=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMN1 left_foot ngate vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 m=32 mult=32 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; W/L 80 a unit holds the pair in weak inversion
+XMN2 right_foot ngate rsrc vss sky130_fd_pr__nfet_01v8 w=10 l=1 m=256 mult=256 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; K = 8
+XMNC1 ngate ncas left_foot vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 m=16 mult=16 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMNC2 pgate ncas right_foot vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 m=16 mult=16 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; keeps the K device off the supply
+XRB rsrc vss vss sky130_fd_pr__res_high_po w=1 l=19.2 ; R_b 6.7 kohm sets 10 uA at 27 C
 
 * CASCODE BIAS
 XMB1 pcas ngate vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 m=8 mult=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -26,19 +27,23 @@ XMB4 ncas ncas vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 p
 XCS vdd sense sky130_fd_pr__cap_mim_m3_1 w=8 l=8 m=1 ; lifts sense during a fast ramp
 XMS1 sense ngate vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.6 ps=1.6 ; 0.2 uA or less once ngate is up
 XMS2 sense ngate vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 m=4 mult=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMS3 pgate sense vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.15 as=0.15 pd=1.6 ps=1.6 ; kept weak to limit the output overshoot at start-up
+XMS3 pgate sense vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; the filtered output line keeps its pull off the copies
 XMS4 pcas sense vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * OUTPUT MIRRORS
-XMO1 lna_source pgate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 m=8 mult=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 20 uA
-XMO1C ib_lna pcas lna_source vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 m=8 mult=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMO2 tail_source pgate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 m=8 mult=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 20 uA
+* The copies hang on a filtered gate line. The start-up branch drags the core's pgate low
+* for a moment, and without the filter every output overshoots until the slow core refills
+* the copies' gate charge.
+XRline pgate pgate_line vss sky130_fd_pr__res_high_po w=0.35 l=20 ; about 20 kohm
+XMO1 lna_source pgate_line vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 m=134 mult=134 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 335 uA, M1 then runs near 4.5 mA
+XMO1C ib_lna pcas lna_source vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 m=134 mult=134 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMO2 tail_source pgate_line vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 m=8 mult=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 20 uA
 XMO2C ib_tail pcas tail_source vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 m=8 mult=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMO3 if_source pgate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 m=8 mult=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 20 uA
+XMO3 if_source pgate_line vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 m=8 mult=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 20 uA
 XMO3C ib_if pcas if_source vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 m=8 mult=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMO4 dac_source pgate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 m=3 mult=3 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 7.5 uA
+XMO4 dac_source pgate_line vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 m=3 mult=3 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 7.5 uA
 XMO4C ib_dac pcas dac_source vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 m=3 mult=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMO5 lo_source pgate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 m=4 mult=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 10 uA
+XMO5 lo_source pgate_line vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 m=4 mult=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 10 uA
 XMO5C ib_lo pcas lo_source vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 m=4 mult=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * SUPPLY DETECTOR

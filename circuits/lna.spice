@@ -5,7 +5,7 @@ XRbias mirror gate vss sky130_fd_pr__res_high_po w=1 l=60 ; 20 kohm keeps its no
 Cw_rf_in rf_in vss {50f*wire}
 
 * BIAS MIRROR
-XMmirror ib_lna ib_lna vss vss sky130_fd_pr__nfet_01v8 w=0.95 l=0.15 nf=1 ad=0.2755 as=0.2755 pd=2.48 ps=2.48 ; width set by simulation for 4.5 mA from 20 uA
+XMreplica ib_lna ib_lna vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 ; two of M1's 5 um fingers at its current density
 XCmirror ib_lna vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=1
 XRfilter ib_lna mirror vss sky130_fd_pr__res_high_po w=1 l=30
 XCfilter mirror vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=1
@@ -26,8 +26,8 @@ XRcascode vdd cascode vss sky130_fd_pr__res_high_po w=1 l=15
 XCcascode cascode vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=1
 
 * PRIMARY TUNING
-* The primary peaks near 3.0 GHz with this cap, so 2.45 GHz sits on the rising skirt. This sets
+* The primary peaks above the band with this cap, so 2.45 GHz sits on the rising skirt. This sets
 * the gain without more Cex, and a high MIM corner then raises the gain where slow devices lose it.
-XCtune lna_out vdd sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 m=1 ; 2 pF
+XCtune lna_out vdd sky130_fd_pr__cap_mim_m3_1 w=34.64 l=34.64 m=1 ; 2.4 pF, noise figure 1 dB inside its limit at the hot corners
 Cw_lna_out lna_out vss {30f*wire}
 .ends lna
