@@ -1,0 +1,95 @@
+import os
+
+import pytest
+
+from promixcal.reduce import ReduceError, main, number, reduce_netlist
+
+CASES = os.path.join(os.path.dirname(__file__), "cases", "reduce")
+
+
+def reduced(name):
+    with open(os.path.join(CASES, name)) as handle:
+        return reduce_netlist(handle.read())
+
+
+def devices(text):
+    found = {}
+    for line in text.splitlines():
+        if line.startswith("X"):
+            fields = line.split()
+            parameters = dict(field.split("=") for field in fields if "=" in field)
+            nets = [field for field in fields[1:] if "=" not in field][:-1]
+            found[fields[0]] = (nets, {name: float(value) for name, value in parameters.items()})
+    return found
+
+
+def capacitance(text):
+    return sum(number(line.split()[3]) for line in text.splitlines() if line.startswith("C"))
+
+
+# MERGING
+
+def test_fingers_become_one_instance():
+    text, before, after = reduced("fingers.spice")
+    found = devices(text)
+    assert (before, after) == (10, 5)
+    nets, parameters = found["X0"]
+    assert nets == ["d", "g", "s", "s"]
+    assert parameters["m"] == 4 and parameters["mult"] == 4
+    assert parameters["w"] == 1 and parameters["l"] == 0.15
+
+
+def test_other_size_or_gate_stays_apart():
+    found = devices(reduced("fingers.spice")[0])
+    assert found["X4"][1]["w"] == 2 and "m" not in found["X4"][1]
+    assert found["X5"][0][1] == "a"
+
+
+def test_existing_multiplier_counts():
+    found = devices(reduced("fingers.spice")[0])
+    assert found["X8"][1]["m"] == 3 and found["X8"][1]["mult"] == 3
+
+
+def test_parallel_resistors_merge_either_way_round():
+    found = devices(reduced("fingers.spice")[0])
+    assert found["X6"][1]["m"] == 2 and "X7" not in found
+
+
+def test_junctions_follow_orientation():
+    found = devices(reduced("orientation.spice")[0])
+    parameters = found["X0"][1]
+    assert parameters["ad"] == pytest.approx(1) and parameters["as"] == pytest.approx(2)
+    assert parameters["pd"] == pytest.approx(10) and parameters["ps"] == pytest.approx(20)
+
+
+def test_junctions_are_averaged_over_fingers():
+    parameters = devices(reduced("fingers.spice")[0])["X0"][1]
+    assert parameters["ad"] == pytest.approx((0.3 + 0.3 + 0.3 + 0.3) / 4)
+    assert parameters["as"] == pytest.approx((0.6 + 0.3 + 0.3 + 0.6) / 4)
+
+
+def test_every_capacitor_kept():
+    with open(os.path.join(CASES, "fingers.spice")) as handle:
+        original = handle.read()
+    text = reduced("fingers.spice")[0]
+    assert sum(line.startswith("C") for line in text.splitlines()) == 4
+    assert capacitance(text) == pytest.approx(capacitance(original))
+    assert capacitance(text) == pytest.approx(4.55e-15)
+
+
+# BAD INPUT
+
+@pytest.mark.parametrize("name", ["garbled.spice", "unended.spice", "badvalue.spice"])
+def test_bad_netlist_fails(name):
+    with pytest.raises(ReduceError):
+        reduced(name)
+
+
+def test_missing_file_fails(tmp_path):
+    assert main([str(tmp_path / "absent.spice"), str(tmp_path / "out.spice")]) == 1
+
+
+def test_command_writes_netlist(tmp_path):
+    out = tmp_path / "out.spice"
+    assert main([os.path.join(CASES, "orientation.spice"), str(out)]) == 0
+    assert "m=2 mult=2" in out.read_text()
