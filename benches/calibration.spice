@@ -3,12 +3,6 @@
 .include $ROOT/circuits/frontend.spice
 .include $ROOT/circuits/promixcal.spice
 
-* PLANTED OFFSET
-* Unequal kit resistors from if_p and if_n to ground load the IF outputs
-* unevenly and shift the output by about 50 mV. The deck sets their lengths.
-XRpull_p if_p 0 0 sky130_fd_pr__res_high_po_0p35 l={pull_p}
-XRpull_n if_n 0 0 sky130_fd_pr__res_high_po_0p35 l={pull_n}
-
 * en rises off the clock grid, once the bias has settled from its operating point
 .param enable=313.7n stop={enable+1.4u}
 .csparam supply={vdd}

@@ -1,0 +1,33 @@
+* model_offset: one mismatch die, stepped code by code by promixcal.model_offset
+
+* STEPS
+* lo sets the LO amplitude, b0 to b6 the trim bits, enable the comparator and
+* half-step cell, force the resistance that ties if_p and if_n to the bench.
+.param lo=0 b0=0 b1=0 b2=0 b3=0 b4=0 b5=0 b6=0 enable=0 force=1e9
+.param vcm=1.25 centre=0 span=4m cycles=50 period=50n
+
+Vdd vdd 0 {vdd}
+Xrf rf_in rf_source
+Xlo lo_p lo_n lo_source amplitude={lo}
+Xload if_p if_n if_load
+Xdut rf_in lo_p lo_n if_p if_n clk trim0 trim1 trim2 trim3 trim4 trim5 trim6 cmp_en cmp bias_ready vdd 0 frontend
+
+* LOGIC INPUTS
+Vtrim0 trim0 0 {b0*vdd}
+Vtrim1 trim1 0 {b1*vdd}
+Vtrim2 trim2 0 {b2*vdd}
+Vtrim3 trim3 0 {b3*vdd}
+Vtrim4 trim4 0 {b4*vdd}
+Vtrim5 trim5 0 {b5*vdd}
+Vtrim6 trim6 0 {b6*vdd}
+Vcmp_en cmp_en 0 {enable*vdd}
+Vclk clk_open 0 pulse(0 {vdd} 0 1n 1n 24n {period})
+Rclk clk_open clk 50
+
+* IF FORCING
+* A differential ramp from centre - span up to centre + span and back, each
+* way over cycles clock periods, at the common mode vcm.
+Vforce_p force_p 0 pwl(0 {vcm+(centre-span)/2} {cycles*period} {vcm+(centre+span)/2} {2*cycles*period} {vcm+(centre-span)/2})
+Vforce_n force_n 0 pwl(0 {vcm-(centre-span)/2} {cycles*period} {vcm-(centre+span)/2} {2*cycles*period} {vcm-(centre-span)/2})
+Rforce_p force_p if_p {force}
+Rforce_n force_n if_n {force}
