@@ -147,7 +147,7 @@ def mos(canvas, x, y, w, l, nf, kind="n", gate="top"):
         last = first + (across - 1) * 0.34 + LICON
         canvas.box("npc", first - 0.1, licon_near - side * 0.1, last + 0.1, licon_far + side * 0.1)
         canvas.box("li", first - 0.08, licon_near, last + 0.08, licon_far)
-        canvas.cuts("mcon", first - 0.08, min(licon_near, licon_far), last + 0.08, max(licon_near, licon_far), 0.17, 0.19)
+        canvas.cuts("mcon", first, min(licon_near, licon_far), last, max(licon_near, licon_far), 0.17, 0.19)
         bars.append(canvas.box("met1", first - 0.11, edge + side * 0.205, last + 0.11, edge + side * 0.435))
     return {"strips": strips, "gates": gates, "bars": bars, "length": length,
             "box": (x, y, x + length, y + w)}
