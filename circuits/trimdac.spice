@@ -1,4 +1,4 @@
-.subckt trimdac mix_p mix_n trim0 trim1 trim2 trim3 trim4 trim5 trim6 cmp_en ib_dac vdd vss wire=1
+.subckt trimdac mix_p mix_n trim0 trim1 trim2 trim3 trim4 trim5 trim6 cmp_en ib_dac vdd vss
 
 * INPUT INVERTERS
 XMIN0 trim0_b trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1 mult=1
@@ -72,10 +72,5 @@ XMSN6 mix_n trim6_t cell6 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as
 XMCH cellh ib_dac vss vss sky130_fd_pr__nfet_01v8 w=1 l=12 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 mult=1
 XMSH mix_n cmp_en_t cellh vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 mult=1
 XMSV vdd cmp_en_b cellh vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 mult=1
-
-* WIRE LOADS
-Cw_ib_dac ib_dac vss {50f*wire}
-Cw_mix_p mix_p vss {20f*wire}
-Cw_mix_n mix_n vss {20f*wire}
 
 .ends
