@@ -1,9 +1,13 @@
 PYTHON ?= python3
 CONFIG = signoff/promixcal.toml
 
-.PHONY: all setup rtl unit signoff test main plots clean
+.PHONY: all setup rtl layout extracted unit signoff test main plots crossings mismatch-codes clean
 
-all: rtl
+PYTHON_KLAYOUT ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
+LAYOUT = layout/core.py layout/devices.py layout/quad.py layout/tail.py layout/trimdac.py \
+	layout/ifamp.py layout/comparator.py
+
+all: rtl extracted
 
 setup: build/.setup
 
@@ -16,17 +20,36 @@ build/sar.vvp: rtl/sar.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ $<
 
+# DRAWN CORE
+# The GDS is drawn by script, Magic extracts it through signoff, and the benches
+# simulate the reduction of that flat netlist.
+layout: build/gds/core.gds
+
+build/gds/core.gds: $(LAYOUT)
+	mkdir -p build/gds
+	$(PYTHON_KLAYOUT) layout/core.py $@
+
+extracted: build/extracted/core.reduced.spice
+
+build/extracted/core.reduced.spice: build/gds/core.gds circuits/core.spice circuits/quad.spice \
+		circuits/tail.spice circuits/trimdac.spice circuits/ifamp.spice circuits/comparator.spice \
+		promixcal/reduce.py
+	signoff extract signoff/core.toml core
+	$(PYTHON) -m promixcal.reduce build/extracted/core.spice $@
+
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl extracted
+	signoff run signoff/core.toml
 	signoff run $(CONFIG)
+	signoff run signoff/crossings.toml
 
 # README's test command: the project's own tests, then sign-off, whole
 test: setup unit signoff
 
 # whole circuit at the typical corner, printing its figures
-main: setup rtl
+main: setup rtl extracted
 	signoff sim $(CONFIG) whole --corner tt
 
 clean:

@@ -213,6 +213,18 @@ def trim(folder):
     return list(trim_figures(levels).items())
 
 
+def core_trim(folder):
+    """Step and ranges from the output at each code, one operating point a code."""
+    settings = read_settings(os.path.join(folder, "core_trim.txt"))
+    levels = {}
+    for code in TRIM_CODES:
+        key = f"code{code}"
+        if key not in settings:
+            raise MeasureError(f"no level for code {code}")
+        levels[code] = settings[key]
+    return list(trim_figures(levels).items())
+
+
 def cal(folder):
     settings, table, time, output = load(folder, "cal")
     supply = settings["vdd"]
@@ -241,7 +253,7 @@ def whole(folder):
             ("done_us", done * 1e6)]
 
 
-BENCHES = {"conv": conv, "trim": trim, "cal": cal, "whole": whole}
+BENCHES = {"conv": conv, "trim": trim, "core_trim": core_trim, "cal": cal, "whole": whole}
 
 
 def main(argv=None):

@@ -1,0 +1,40 @@
+* core_trim: trim step and ranges of the core alone, from operating points at each code, LO off
+.include $ROOT/benches/fixtures.spice
+.include $ROOT/circuits/core.spice
+.include $ROOT/circuits/transformer.spice
+.include $ROOT/circuits/bias.spice
+
+* The secondary is the transformer's, with its primary idling at the supply
+* behind the cascode's output resistance.
+.param code=0
+Vdd vdd 0 {vdd}
+Rcascode vdd primary 2k
+Xxfmr primary vdd sec_p ct sec_n transformer
+Xlo lo_p lo_n lo_source amplitude=0
+Xload if_p if_n if_load
+Xbias ib_lna ib_tail ib_if ib_dac ib_lo bias_ready vdd 0 bias
+Rlna ib_lna 0 1k
+Xcore sec_p sec_n ct lo_p lo_n if_p if_n trim0 trim1 trim2 trim3 trim4 trim5 trim6
++ 0 cmp 0 ib_tail ib_if ib_dac ib_lo vdd 0 core
+
+* CODE
+* Bit k of the two's complement code, from code + 128
+Vtrim0 trim0 0 {vdd*(floor((code+128)/1) - 2*floor((code+128)/2))}
+Vtrim1 trim1 0 {vdd*(floor((code+128)/2) - 2*floor((code+128)/4))}
+Vtrim2 trim2 0 {vdd*(floor((code+128)/4) - 2*floor((code+128)/8))}
+Vtrim3 trim3 0 {vdd*(floor((code+128)/8) - 2*floor((code+128)/16))}
+Vtrim4 trim4 0 {vdd*(floor((code+128)/16) - 2*floor((code+128)/32))}
+Vtrim5 trim5 0 {vdd*(floor((code+128)/32) - 2*floor((code+128)/64))}
+Vtrim6 trim6 0 {vdd*(floor((code+128)/64) - 2*floor((code+128)/128))}
+
+.control
+echo "" > core_trim.txt
+foreach value 0 -1 1 2 4 8 16 32 -64 63
+  alterparam code=$value
+  reset
+  op
+  let output = v(if_p) - v(if_n)
+  echo "code$value $&output" >> core_trim.txt
+end
+.endc
+.end
