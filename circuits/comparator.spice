@@ -1,4 +1,4 @@
-.subckt comparator inp inn clk cmp_en cmp vdd vss wire=1
+.subckt comparator inp inn clk cmp_en cmp vdd vss
 
 * CLOCK GATE
 XMEN1 cmp_en_b cmp_en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 mult=1
@@ -13,9 +13,11 @@ XMCN clk_int clk_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.
 XMCP clk_int clk_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 m=1 mult=1
 
 * TAIL
-* Kept weak on purpose. A slower common fall of outa and outb keeps the losing side above
-* the buffer threshold, and cmp does not glitch on small inputs.
-XMT tail clk_int vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1 mult=1
+* Kept weak on purpose. A slow common fall of outa and outb keeps the losing side above
+* the buffer threshold, so cmp does not glitch on small inputs. The slow start also keeps
+* the pair's kickback into the IF outputs near 20 mV common mode, where unequal IF loads
+* turn it into less than 0.5 mV at the input.
+XMT tail clk_int vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1 mult=1
 
 * INPUT PAIR
 * 200 um2 a side for about 0.34 mV sigma
@@ -57,12 +59,5 @@ XMRN1 cmp_n reset_n reset_mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.2
 XMRN2 reset_mid cmp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 mult=1
 XMRP1 cmp_n reset_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 mult=1
 XMRP2 cmp_n cmp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 mult=1
-
-* WIRE LOADS
-Cw_inp inp vss {20f*wire}
-Cw_inn inn vss {20f*wire}
-Cw_outa outa vss {5f*wire}
-Cw_outb outb vss {5f*wire}
-Cw_clk_int clk_int vss {10f*wire}
 
 .ends
