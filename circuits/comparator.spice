@@ -21,8 +21,8 @@ XMT tail clk_int vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0
 
 * INPUT PAIR
 * 200 um2 a side for about 0.34 mV sigma
-XMIA xa inp tail vss sky130_fd_pr__nfet_01v8 w=400 l=0.5 nf=40 ad=58 as=60.9 pd=411.6 ps=432.18 m=1 mult=1
-XMIB xb inn tail vss sky130_fd_pr__nfet_01v8 w=400 l=0.5 nf=40 ad=58 as=60.9 pd=411.6 ps=432.18 m=1 mult=1
+XMIA xa inp tail vss sky130_fd_pr__nfet_01v8 w=400 l=0.5 nf=20 ad=58 as=60.9 pd=405.8 ps=426.09 m=1 mult=1
+XMIB xb inn tail vss sky130_fd_pr__nfet_01v8 w=400 l=0.5 nf=20 ad=58 as=60.9 pd=405.8 ps=426.09 m=1 mult=1
 
 * LATCH
 * 10 um2 at L 0.5, about 0.2 mV each at the input

@@ -13,24 +13,41 @@ COLUMN = 0.5                   # met3 column width
 
 
 class Router:
-    """Horizontal met2 tracks across the cell, joined by vertical met3 columns."""
+    """Horizontal met2 tracks, joined by vertical met3 columns.
+
+    A track runs from its first to its last via, and on to the cell edge where
+    its net is a port there.
+    """
 
     def __init__(self, canvas):
         self.canvas = canvas
-        self.tracks = []
+        self.tracks = {}
+        self.edges = {}
 
     def track(self, net, y):
-        self.tracks.append((net, y))
+        self.tracks[round(y, 3)] = (net, [])
         return y
 
     def drop(self, x, y):
         self.canvas.via("met1", "met2", x, y, x, y)
+        self.tracks[round(y, 3)][1].append(x)
+
+    def nets(self):
+        count = {}
+        for net, _ in self.tracks.values():
+            count[net] = count.get(net, 0) + 1
+        return count
 
     def finish(self, left, right, columns):
-        for net, y in self.tracks:
-            self.canvas.box("met2", left, y - TRACK / 2, right, y + TRACK / 2)
+        for y, (net, xs) in self.tracks.items():
+            if net in columns:
+                xs = xs + [columns[net][0], columns[net][0] + COLUMN]
+            edge = self.edges.get(net)
+            x0 = left if edge in ("west", "both") or not xs else min(xs) - 0.4
+            x1 = right if edge in ("east", "both") or not xs else max(xs) + 0.4
+            self.canvas.box("met2", x0, y - TRACK / 2, x1, y + TRACK / 2)
         for net, (x, low, high) in columns.items():
-            ys = [y for name, y in self.tracks if name == net]
+            ys = [y for y, (name, _) in self.tracks.items() if name == net]
             bottom = min([y - TRACK / 2 for y in ys] + ([low] if low is not None else []))
             top = max([y + TRACK / 2 for y in ys] + ([high] if high is not None else []))
             self.canvas.box("met3", x, bottom, x + COLUMN, top)
@@ -39,7 +56,8 @@ class Router:
 
     def port(self, net, edge, left, right):
         """The end of one of the net's tracks on the west or east edge."""
-        y = [y for name, y in self.tracks if name == net][0]
+        self.edges[net] = edge
+        y = min(y for y, (name, _) in self.tracks.items() if name == net)
         x0 = left if edge == "west" else right - 1.0
         return ("met2", (x0, y - TRACK / 2, x0 + 1.0, y + TRACK / 2))
 
@@ -218,29 +236,31 @@ def draw(layout):
 
     # SUBSTRATE TIES
     top = top_rail + 0.4
-    tap(canvas, 0, 0, right_edge, ring)
-    tap(canvas, 0, ring, ring, 56.0)
-    tap(canvas, inner_right, ring, right_edge, 56.0)
+    # the tap implant reaches 0.125 past the tap, so the ring sits that far inside the edge
+    inset = 0.125
+    tap(canvas, inset, inset, right_edge - inset, ring)
+    tap(canvas, inset, ring, ring, 56.0)
+    tap(canvas, inner_right, ring, right_edge - inset, 56.0)
     canvas.box("met2", 0, 0, right_edge, ring)
     for i in range(int(right_edge / 2)):
         canvas.via("met1", "met2", 1 + 2 * i, ring / 2, 1 + 2 * i, ring / 2)
 
     # COLUMNS AND PORTS
-    columns = {net: (1.2 + 1.0 * k, None, None) for k, net in enumerate(
-        ["src_p", "src_n", "if_p", "if_n", "load_p2", "load_n2"])}
-    columns["ib_if"] = (7.2, 0, None)
-    router.finish(0, right_edge, columns)
-    canvas.box("met2", 0, top_rail - 0.4, right_edge, top)
-
     ports = {
         "mix_p": router.port("mix_p", "west", 0, right_edge),
         "mix_n": router.port("mix_n", "west", 0, right_edge),
         "if_p": router.port("if_p", "east", 0, right_edge),
         "if_n": router.port("if_n", "east", 0, right_edge),
-        "ib_if": ("met3", (7.2, 0, 7.2 + COLUMN, 1.0)),
+        "ib_if": ("met3", (8.2, 0, 8.2 + COLUMN, 1.0)),
         "vdd": ("met2", (0, top_rail - 0.4, right_edge, top)),
         "vss": ("met2", (0, 0, right_edge, ring)),
     }
+    columns = {net: (1.2 + 1.0 * k, None, None) for k, net in enumerate(
+        ["src_p", "src_n", "if_p", "if_n", "load_p2", "load_n2"])}
+    columns["ib_if"] = (8.2, 0, None)
+    router.finish(0, right_edge, columns)
+    canvas.box("met2", 0, top_rail - 0.4, right_edge, top)
+
     return cell, ports
 
 
