@@ -14,9 +14,9 @@ XMCP clk_int clk_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.
 
 * TAIL
 * Kept weak on purpose. A slow common fall of outa and outb keeps the losing side above
-* the buffer threshold, so cmp does not glitch on small inputs. The slow start also keeps
-* the pair's kickback into the IF outputs near 20 mV common mode, where unequal IF loads
-* turn it into less than 0.5 mV at the input.
+* the buffer threshold, so cmp does not glitch on small inputs. The slow start also holds
+* the pair's kickback into the IF outputs to 20 to 30 mV common mode, so unequal IF loads
+* turn little of it into a differential error.
 XMT tail clk_int vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1 mult=1
 
 * INPUT PAIR
