@@ -15,6 +15,6 @@ A stronger tail would make the kick larger. The fix goes the other way: tail W 0
 | ss_hot_low | +1.95 | -71 | -20 | +1.89 | +0.25 |
 | sf_hot_low | -0.25 | -89 | -30 | +1.99 | +0.53 |
 
-The decision for 0.5 mV now takes up to 13.7 ns (ss_hot), against 4.9 ns before, and stays inside the evaluation phase at every corner. The glitch and memory offset did not return. cal at fs_hot_low now keeps code -19 and leaves 0.03 mV after trim.
+The decision for 0.5 mV now takes up to 13.9 ns (ss_hot), against 4.9 ns before, and stays inside the evaluation phase at every corner. The glitch and memory offset did not return. cal at fs_hot_low now keeps code -19 and leaves 0.03 mV after trim.
 
 Note that some error remains. With the bench's load imbalance of about 5 % the error is still up to 0.53 mV at the hot corners (sf_hot_low), so an input smaller than that can be read with the wrong sign. A real die has R_D mismatch well under 1 %, which scales the error down in proportion.
