@@ -121,7 +121,7 @@ def mos(canvas, x, y, w, l, nf, kind="n", gate="top"):
         for i in range(count):
             canvas.box("licon", cx - 0.085, low + i * 0.34, cx + 0.085, low + i * 0.34 + LICON)
         canvas.box("li", cx - 0.085, li_low, cx + 0.085, li_high)
-        canvas.cuts("mcon", cx - 0.085, y + 0.1, cx + 0.085, y + w - 0.1, 0.17, 0.19)
+        canvas.cuts("mcon", cx - 0.085, max(y + 0.1, li_low), cx + 0.085, min(y + w - 0.1, li_high), 0.17, 0.19)
         canvas.box("met1", cx - 0.115, y, cx + 0.115, y + w)
 
     # gate fingers and bars
