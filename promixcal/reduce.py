@@ -1,9 +1,11 @@
 """Merge the parallel copies in Magic's flat extraction back into single instances.
 
-Magic writes one device for every finger and every copy. Devices of the same
-model and size on the same nets become one instance with m and mult both set
-to their count, so the kit still draws the spread of that many separate
-units. Every parasitic capacitor is kept as it is.
+Magic writes one device for every finger and every copy. Transistors of the
+same model and size on the same nets become one instance with m and mult both
+set to their count, so the kit still draws the spread of that many separate
+units. Resistors and MIM capacitors stay one a line, because the kit's
+width-named resistors pass mult but drop m. Every parasitic capacitor, and any
+resistor that Magic adds to hold a floating net, is kept as it is.
 """
 import argparse
 import sys
@@ -95,15 +97,8 @@ def size_key(parameters):
 
 
 def group_key(device):
-    nets = device["nets"]
-    if device["kind"] == "fet":
-        drain, gate, source, body = nets
-        placement = (frozenset((drain, source)), gate, body)
-    elif device["kind"] == "res":
-        placement = (frozenset(nets[:2]), nets[2])
-    else:
-        placement = tuple(nets)
-    return (device["model"], placement, size_key(device["parameters"]))
+    drain, gate, source, body = device["nets"]
+    return (device["model"], frozenset((drain, source)), gate, body, size_key(device["parameters"]))
 
 
 def merge(devices):
@@ -172,14 +167,14 @@ def reduce_netlist(text):
             raise ReduceError(f"line {line_number}: {fields[0]} outside the subcircuit")
         elif keyword.startswith("x"):
             device = parse_device(line_number, fields)
-            key = group_key(device)
+            key = group_key(device) if device["kind"] == "fet" else device["name"]
             if key not in groups:
                 groups[key] = []
                 order.append(key)
             groups[key].append(device)
-        elif keyword.startswith("c"):
+        elif keyword.startswith(("c", "r")):
             if len(fields) != 4:
-                raise ReduceError(f"line {line_number}: capacitor needs two nets and a value")
+                raise ReduceError(f"line {line_number}: {fields[0]} needs two nets and a value")
             try:
                 number(fields[3])
             except ReduceError as error:

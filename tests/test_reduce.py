@@ -32,7 +32,7 @@ def capacitance(text):
 def test_fingers_become_one_instance():
     text, before, after = reduced("fingers.spice")
     found = devices(text)
-    assert (before, after) == (10, 5)
+    assert (before, after) == (10, 6)
     nets, parameters = found["X0"]
     assert nets == ["d", "g", "s", "s"]
     assert parameters["m"] == 4 and parameters["mult"] == 4
@@ -50,9 +50,9 @@ def test_existing_multiplier_counts():
     assert found["X8"][1]["m"] == 3 and found["X8"][1]["mult"] == 3
 
 
-def test_parallel_resistors_merge_either_way_round():
+def test_parallel_resistors_stay_apart():
     found = devices(reduced("fingers.spice")[0])
-    assert found["X6"][1]["m"] == 2 and "X7" not in found
+    assert "m" not in found["X6"][1] and "m" not in found["X7"][1]
 
 
 def test_junctions_follow_orientation():
@@ -93,3 +93,8 @@ def test_command_writes_netlist(tmp_path):
     out = tmp_path / "out.spice"
     assert main([os.path.join(CASES, "orientation.spice"), str(out)]) == 0
     assert "m=2 mult=2" in out.read_text()
+
+
+def test_floating_net_resistor_kept():
+    text = reduced("floating.spice")[0]
+    assert "Rfloat0 net_1_2_m1 0 1e15" in text
