@@ -1,4 +1,4 @@
-.subckt tail ct ib_tail vdd vss wire=1
+.subckt tail ct ib_tail vdd vss
 * REFERENCE
 * The input current drops about 0.24 V across the resistor, which puts the cascode gate above
 * the mirror gate and holds the bottom devices in saturation with one input.
@@ -11,6 +11,4 @@ XCmirror_gate mirror_gate vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=1
 * Unit copies, not fingers, because the kit bins a wide device away from the reference.
 XMmirror_out out_mid mirror_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=100 mult=100 ; 50 times the reference
 XMcascode_out ct ib_tail out_mid vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=100 mult=100
-Cw_ct ct vss {20f*wire}
-Cw_out_mid out_mid vss {10f*wire}
 .ends tail
