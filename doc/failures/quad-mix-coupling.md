@@ -1,0 +1,22 @@
+# Unequal coupling into mix_p and mix_n
+
+The first quad layout that passed DRC and LVS gave unequal capacitances in
+Magic's extraction of the quad alone:
+
+| pair | mix_p (fF) | mix_n (fF) |
+|---|---|---|
+| to vdd | 1.55 | 12.10 |
+| to gate_n | 0.44 | 0.92 |
+| to lo_n | 0.44 | 0.03 |
+
+Cause: R_L sat under C_F_p, so its vdd straps on met1 ran beneath the
+bottom plate of C_F_p (mix_n) for 23 um. The east edge of C_LO_n was 2 um
+from C_F_p, which coupled the C_LO_n plates (gate_n, lo_n) into both C_F_p
+plates.
+
+Fix: R_L now sits under the vdd rail with short straps and both C_F halves
+lie below it. A vss wall on met3 and met4 separates C_LO_n from the east
+column, and a vss line on met3 runs between the secondary lines and C_LO_p.
+The extraction then gives 0.26 and 0.63 fF to vdd, 0.41 fF from each gate
+to each mix node and under 0.03 fF from either LO port. gate_p to sec_p fell
+from 0.86 to 0.67 fF, against 0.44 fF from gate_n.
