@@ -242,14 +242,19 @@ def draw(layout):
         stack(canvas, "met2", "met4", spine, y + CF / 2)
 
     # SHIELDS
-    # A vss wall between C_LO_n and the east column keeps gate_n and lo_n off the C_F plates,
-    # and a vss line above the secondary does the same for C_LO_p.
+    # A vss wall between C_LO_n and the east column keeps gate_n and lo_n off the C_F plates.
+    # A vss line above the secondary lines shields them from C_LO_p, and one on met2 over the
+    # ring shields the sec_p bus from the gate_p bus, which would otherwise couple 0.2 fF more
+    # than gate_n.
     vline(canvas, "met3", SHIELD_X, ROW_Y + 3.3, TOP - RAIL - 1.0, 0.6)
     vline(canvas, "met4", SHIELD_X, 0.4, TOP - RAIL - 1.0, 0.6)
     stack(canvas, "met2", "met4", SHIELD_X, 0.6)
     stack(canvas, "met3", "met4", SHIELD_X, ROW_Y + 3.6)
     stack(canvas, "met1", "met3", ring_box[0] + 0.17, ring_box[3] - 0.17)
     hline(canvas, "met3", 0.5, ring_box[0] + 0.3, ring_box[3] - 0.17, BUS)
+    hline(canvas, "met2", ring_box[0], ring_box[2], ring_box[3] - 0.17, 0.5)
+    for x in (ring_box[0] + 0.17, CENTRE, ring_box[2] - 0.17):
+        stack(canvas, "met1", "met2", x, ring_box[3] - 0.17)
 
     return cell, ports
 

@@ -140,7 +140,6 @@ def draw(layout):
     vline(canvas, "met3", CAP_X + 3.0, 0.2, CAP_Y, 1.0)
     stack(canvas, "met2", "met3", CAP_X + 3.0, 0.6)
 
-    head = rshift["bottom"]
     stack(canvas, "met1", "met3", head_x, 2.6)
     stack(canvas, "met1", "met2", gate[1], 2.6)
     hline(canvas, "met2", gate[1], head_x, 2.6, 0.4)

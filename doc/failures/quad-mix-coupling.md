@@ -18,5 +18,9 @@ Fix: R_L now sits under the vdd rail with short straps and both C_F halves
 lie below it. A vss wall on met3 and met4 separates C_LO_n from the east
 column, and a vss line on met3 runs between the secondary lines and C_LO_p.
 The extraction then gives 0.26 and 0.63 fF to vdd, 0.41 fF from each gate
-to each mix node and under 0.03 fF from either LO port. gate_p to sec_p fell
-from 0.86 to 0.67 fF, against 0.44 fF from gate_n.
+to each mix node and under 0.03 fF from either LO port.
+
+The same extraction gave 0.86 fF from gate_p to sec_p against 0.44 fF from
+gate_n, because the gate_p bus runs 3.2 um above the sec_p bus and the
+gate_n bus 4.4 um. A vss line on met2 over the top of the switch ring brings
+both to 0.44 fF.
