@@ -22,8 +22,9 @@ to each mix node and under 0.03 fF from either LO port.
 
 The same extraction gave 0.86 fF from gate_p to sec_p against 0.44 fF from
 gate_n, because the gate_p bus runs 3.2 um above the sec_p bus and the
-gate_n bus 4.4 um. The LO that this puts on the secondary mixes down to DC.
-The trim bench at tt, with the extracted quad and tail and the rest on the
-schematic, read an offset before trim of 0.35 mV (0.39 mV at ss_hot). A vss
-line on met2 over the top of the switch ring brings both couplings to
-0.44 fF, and the offset before trim at tt to 0.007 mV.
+gate_n bus 4.4 um. The vss line on met3 brought it to 0.67 fF. The LO that
+the difference puts on the secondary mixes down to DC, and the trim bench
+with the extracted quad and tail (the rest on the schematic) read an offset
+before trim of 0.35 mV at tt and 0.39 mV at ss_hot. A vss line on met2 over
+the top of the switch ring brings both couplings to 0.44 fF, and the offset
+before trim at tt to 0.007 mV.
