@@ -16,7 +16,7 @@ XMreplica ib_lo ib_lo replica_source vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 nf
 * The tail needs its level-shift drop plus one saturation voltage. The drop is bias current times
 * poly resistance, so the copy is one poly resistor of about 0.45 V at typical, which tracks it.
 * It is drawn as four strips in series, each with its own heads, so each is a line here. Together
-* they equal the former single strip of l 137 at tt.
+* they give the resistance of one strip of l 137 at tt.
 XRheadroom1 replica_source headroom1 vss sky130_fd_pr__res_high_po w=1 l=33.37
 XRheadroom2 headroom1 headroom2 vss sky130_fd_pr__res_high_po w=1 l=33.37
 XRheadroom3 headroom2 headroom3 vss sky130_fd_pr__res_high_po w=1 l=33.37
@@ -26,7 +26,7 @@ XCvlo vlo vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=1
 
 * LOADS
 * Two strips a side in parallel, in the order drawn (p n n p between end dummies). Each strip
-* carries its own heads, and a pair gives 700 ohm at tt like the former single strip.
+* carries its own heads, and a pair gives 700 ohm at tt, heads included.
 XRload_p1 vdd mix_p vss sky130_fd_pr__res_high_po w=2.85 l=11.02 ; 1398 ohm
 XRload_n1 vdd mix_n vss sky130_fd_pr__res_high_po w=2.85 l=11.02
 XRload_n2 vdd mix_n vss sky130_fd_pr__res_high_po w=2.85 l=11.02
