@@ -22,7 +22,8 @@ build/sar.vvp: rtl/sar.sv
 
 # DRAWN CORE
 # The GDS is drawn by script, Magic extracts it through signoff, and the benches
-# simulate the reduction of that flat netlist.
+# simulate the reduction of that flat netlist. The extraction reads the core's
+# configuration without its extracted key, whose file it is about to make.
 layout: build/gds/core.gds
 
 build/gds/core.gds: $(LAYOUT)
@@ -34,7 +35,8 @@ extracted: build/extracted/core.reduced.spice
 build/extracted/core.reduced.spice: build/gds/core.gds circuits/core.spice circuits/quad.spice \
 		circuits/tail.spice circuits/trimdac.spice circuits/ifamp.spice circuits/comparator.spice \
 		promixcal/reduce.py
-	signoff extract signoff/core.toml core
+	grep -v '^extracted' signoff/core.toml > build/extract.toml
+	signoff extract build/extract.toml core
 	$(PYTHON) -m promixcal.reduce build/extracted/core.spice $@
 
 unit:
