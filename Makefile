@@ -57,6 +57,20 @@ main: setup rtl extracted
 clean:
 	rm -rf build
 
+# LONGER RECORDS
+# Outside CI. Every bench once at each crossed corner, tabled in doc/crossings.md.
+CROSSING_BENCHES = lna_sp lna_noise trim conv cal startup comparator
+
+crossings: rtl extracted
+	for bench in $(CROSSING_BENCHES); do signoff sim signoff/crossings.toml $$bench || exit 1; done
+	$(PYTHON) -m promixcal.crossings > doc/crossings.md
+
+# The code that cal keeps on five mismatch dies against the model's, in doc/mismatch_codes.md.
+mismatch-codes: rtl extracted
+	signoff sim $(CONFIG) cal_die --corner tt --samples 5
+	signoff sim $(CONFIG) model_offset --corner tt --samples 5
+	$(PYTHON) -m promixcal.compare_codes > doc/mismatch_codes.md
+
 # doc/calibration.png and doc/trim.png from the last signoff run (needs matplotlib)
 plots:
 	$(PYTHON) -m pip install --no-cache-dir --disable-pip-version-check -q -r requirements-plots.txt

@@ -1,0 +1,33 @@
+import pytest
+
+from promixcal import crossings
+from promixcal.measure import MeasureError
+
+
+def run(root, bench, corner, text, log="run.log"):
+    folder = root / f"crossings.sim.{bench}" / "spec" / bench / corner
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / log).write_text(text)
+
+
+def test_figure_read_from_post(tmp_path):
+    run(tmp_path, "trim", "ss_hot_low", "trim: started\nstep_mv = 2.25\n", "post.log")
+    assert crossings.value(str(tmp_path), "trim", "ss_hot_low", "step_mv") == 2.25
+
+
+@pytest.mark.parametrize("first, second", [(0.4, 1.3), (1.3, 0.4)])
+def test_worst_ramp_either_order(tmp_path, first, second):
+    run(tmp_path, "startup", "ff_hot_low_ramp_1u", f"time_us = {first}\n")
+    run(tmp_path, "startup", "ff_hot_low_ramp_100u", f"time_us = {second}\n")
+    assert crossings.value(str(tmp_path), "startup", "ff_hot_low", "time_us") == 1.3
+
+
+def test_missing_run_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        crossings.value(str(tmp_path), "conv", "fs_hot_low", "gain_db")
+
+
+def test_garbled_figure_fails(tmp_path):
+    run(tmp_path, "lna_sp", "sf_cold_high", "s11_db = minus twelve\n")
+    with pytest.raises(MeasureError):
+        crossings.value(str(tmp_path), "lna_sp", "sf_cold_high", "s11_db")
