@@ -5,11 +5,89 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import klayout.db as db
 
-from devices import Canvas, tap
-from ifamp import Router, transistor, short_dummy, extend_down, PITCH, TRACK, COLUMN
+from devices import Canvas, grid, tap
+from ifamp import transistor, short_dummy, extend_down, PITCH, TRACK, COLUMN
 
 GAP = 0.5                      # diffusion to diffusion in a row of small devices
 RING = 0.6
+WIDTH = 42.19                  # cell width, which fixes the mirror line
+CENTRE = WIDTH / 2
+PAIR_Y = 56.1                  # puts inn and inp on the west edge where the core wires them
+
+
+class Mirror(Canvas):
+    """Draws every shape a second time, mirrored about x = CENTRE.
+
+    Whatever is drawn left of the line for side a appears right of it for
+    side b, so the two halves of the StrongARM carry the same parasitics.
+    """
+
+    def box(self, name, x0, y0, x1, y1):
+        drawn = super().box(name, x0, y0, x1, y1)
+        left, right = sorted((x0, x1))
+        if grid(2 * CENTRE - right) != grid(left):
+            super().box(name, 2 * CENTRE - right, y0, 2 * CENTRE - left, y1)
+        return drawn
+
+
+class Routing:
+    """Horizontal met2 tracks joined by vertical met3 columns.
+
+    A net may have several columns. A track runs from its first to its last
+    via or column, and on to the cell edge where its net is a port there.
+    """
+
+    def __init__(self, canvas):
+        self.canvas = canvas
+        self.tracks = {}
+        self.columns = []
+        self.edges = {}
+
+    def track(self, net, y):
+        self.tracks[round(y, 3)] = (net, [])
+        return y
+
+    def drop(self, x, y):
+        self.canvas.via("met1", "met2", x, y, x, y)
+        self.tracks[round(y, 3)][1].append(x)
+
+    def reach(self, net, x):
+        for name, xs in self.tracks.values():
+            if name == net:
+                xs.append(x)
+
+    def column(self, net, x, low=None, high=None):
+        self.columns.append((net, x, low, high))
+
+    def ys(self, net):
+        return sorted(y for y, (name, _) in self.tracks.items() if name == net)
+
+    def nets(self):
+        count = {}
+        for net, _ in self.tracks.values():
+            count[net] = count.get(net, 0) + 1
+        return count
+
+    def port(self, net, edge, left, right):
+        self.edges[net] = edge
+        y = self.ys(net)[0]
+        x0 = left if edge == "west" else right - 1.0
+        return ("met2", (x0, y - TRACK / 2, x0 + 1.0, y + TRACK / 2))
+
+    def finish(self, left, right):
+        for y, (net, xs) in self.tracks.items():
+            xs = xs + [x + k * COLUMN for name, x, _, _ in self.columns if name == net for k in (0, 1)]
+            edge = self.edges.get(net)
+            x0 = left if edge in ("west", "both") or not xs else min(xs) - 0.4
+            x1 = right if edge in ("east", "both") or not xs else max(xs) + 0.4
+            self.canvas.box("met2", x0, y - TRACK / 2, x1, y + TRACK / 2)
+        for net, x, low, high in self.columns:
+            ys = self.ys(net)
+            bottom = min([y - TRACK / 2 for y in ys] + ([low] if low is not None else []))
+            top = max([y + TRACK / 2 for y in ys] + ([high] if high is not None else []))
+            self.canvas.box("met3", x, bottom, x + COLUMN, top)
+            for y in ys:
+                self.canvas.via("met2", "met3", x + COLUMN / 2, y, x + COLUMN / 2, y)
 
 
 def device(name, w, l, strips, gate, nf=None):
@@ -26,8 +104,8 @@ def device_row(canvas, router, x, base, devices, kind):
 
     An n row has its S/D channel below, gate bars on top and its gate channel
     above; a p row is the mirror image. Strips on the rail (vss or vdd) run
-    straight to the tap beyond the S/D channel. Returns the top of the row and,
-    for a p row, the n tap box.
+    straight to the tap beyond the S/D channel. Returns the top of the row and
+    the bottom of its diffusion.
     """
     rail = "vss" if kind == "n" else "vdd"
     channel = []
@@ -87,7 +165,7 @@ def device_row(canvas, router, x, base, devices, kind):
             canvas.box("met1", bx - 0.115, gy - 0.2, bx + 0.115, bar[3])
         router.drop(bx, gy)
         cursor = placed["box"][2] + GAP
-    return top
+    return top, y
 
 
 # INPUT PAIR
@@ -95,51 +173,80 @@ def device_row(canvas, router, x, base, devices, kind):
 PAIR_W = 20
 PAIR_L = 0.5
 UNIT = 2 * 0.31 + 2 * PAIR_L + 0.33
+STEP = UNIT - 0.29             # units share their source strips
+PAIR_WIDTH = 2 * (UNIT + 0.6) + 20 * STEP + 0.29
+# Side a on one half is side b at the mirrored place on the other, so a column
+# drawn in mirrored pairs passes over matching strips. Centroids differ by 0.2 units.
+ORDER = ["a", "b", "b", "a", "a", "b", "b", "a", "a", "b"] * 2
+# Turned through 180 degrees about the pair's centre, the tracks map side a
+# onto side b, as do the gate bars (a on top to inp, b below to inn).
+PAIR_TRACKS = {"tail": (2.5, 17.5), "xb": (7.5,), "xa": (12.5,)}
+
+
+def strip_x(k):
+    """Centre of the k-th shared source strip of the pair, counted from the west."""
+    return CENTRE - PAIR_WIDTH / 2 + UNIT + 0.6 + 0.145 + k * STEP
 
 
 def pair_row(canvas, router, x, y, tap_top):
-    """Twenty two-finger units in ABBA order on one diffusion with shared
-    sources, and a dummy on its own diffusion at each end."""
-    order = ["a", "b", "b", "a"] * 5
-    tracks = {"tail": y + 4.0, "xa": y + 10.0, "xb": y + 16.0}
-    for net, ty in tracks.items():
-        router.track(net, ty)
+    """Twenty two-finger units on one diffusion with shared sources, and a
+    dummy on its own diffusion at each end."""
+    for net, offsets in PAIR_TRACKS.items():
+        for offset in offsets:
+            router.track(net, y + offset)
     router.track("inp", y + PAIR_W + 0.32)
     router.track("inn", y - 0.32)
-    step = UNIT - 0.29
-    dummy_step = UNIT + 0.6
-    first = x + dummy_step
-    right = first + len(order) * step + 0.29 + 0.6 + UNIT
+    first = x + UNIT + 0.6
+    right = first + len(ORDER) * STEP + 0.29 + 0.6 + UNIT
     canvas.box("nsdm", x - 0.125, y - 0.125, right + 0.125, y + PAIR_W + 0.125)
     for k in (0, 1):
-        dx = x if k == 0 else first + len(order) * step + 0.29 + 0.6
+        dx = x if k == 0 else first + len(ORDER) * STEP + 0.29 + 0.6
         dummy = transistor(canvas, dx, y, PAIR_W, PAIR_L, 2, "n", "top")
         short_dummy(canvas, dummy, PAIR_W)
         for sx in dummy["strips"]:
             extend_down(canvas, sx, y, tap_top)
-    nets = {"a": ("xa", "inp"), "b": ("xb", "inn")}
-    for i, kind in enumerate(order):
-        ux = first + i * step
+    for i, kind in enumerate(ORDER):
+        ux = first + i * STEP
         placed = transistor(canvas, ux, y, PAIR_W, PAIR_L, 2, "n", "top" if kind == "a" else "bottom")
-        drain, gate = nets[kind]
-        source_left, middle, source_right = placed["strips"]
-        router.drop(middle, tracks[drain])
-        router.drop(source_left, tracks["tail"])
-        if i == len(order) - 1:
-            router.drop(source_right, tracks["tail"])
+        source_left, drain, source_right = placed["strips"]
+        router.drop(drain, y + PAIR_TRACKS["x" + kind][0])
+        sources = [source_left, source_right] if i == len(ORDER) - 1 else [source_left]
+        for sx in sources:
+            for offset in PAIR_TRACKS["tail"]:
+                router.drop(sx, y + offset)
         bar = placed["bars"][0]
         router.drop((bar[0] + bar[2]) / 2, (bar[1] + bar[3]) / 2)
     return right
 
 
+# COLUMNS
+# Left edges, west half. Those that cross the pair sit over source strips,
+# clk_int on the centre line; the latch's own columns sit east of its devices.
+VDD_X = strip_x(2) - COLUMN / 2
+SET_X = strip_x(4) - COLUMN / 2
+TAIL_X = strip_x(6) - COLUMN / 2
+XA_X = strip_x(8) - COLUMN / 2
+CLK_X = CENTRE - COLUMN / 2
+OWN_X = CENTRE - 2.6           # outa on the west half
+CROSS_X = CENTRE - 1.6         # gates of MNA and MPA, which are outb
+BUFFER_X = TAIL_X              # outa_b, above the tail column's end
+LATCH_GAP = 3.6                # centre line to the latch devices
+
+
+def mirrored(x):
+    """Left edge of the column that mirrors a column with left edge x."""
+    return 2 * CENTRE - x - COLUMN
+
+
 def draw(layout):
     cell = layout.create_cell("comparator")
     canvas = Canvas(layout, cell)
-    router = Router(canvas)
+    mirror = Mirror(layout, cell)
+    right_edge = WIDTH
+    inner_right = right_edge - RING
 
-    x0 = 2.0
-
-    # CLOCK GATE, TAIL, BUFFERS AND SR LATCH
+    # CLOCK GATE, TAIL AND SR LATCH
+    logic = Routing(canvas)
     logic_n = [
         device("MEN1", 1, 0.15, ["vss", "cmp_en_b"], "cmp_en"),
         device("MEN2", 1, 0.15, ["vss", "cmp_en_t"], "cmp_en_b"),
@@ -147,14 +254,10 @@ def draw(layout):
         device("MGN1", 2, 0.15, ["gate_mid", "clk_b"], "clk"),
         device("MCN", 4, 0.15, ["vss", "clk_int"], "clk_b"),
         device("MT", 0.5, 0.15, ["vss", "tail"], "clk_int"),
-        device("MBAN1", 2, 0.15, ["vss", "outa_b"], "outa"),
-        device("MBAN2", 1, 0.15, ["vss", "set_n"], "outa_b"),
         device("MSN2", 1, 0.15, ["vss", "set_mid"], "cmp_n"),
         device("MSN1", 1, 0.15, ["set_mid", "cmp"], "set_n"),
         device("MRN1", 1, 0.15, ["reset_mid", "cmp_n"], "reset_n"),
         device("MRN2", 1, 0.15, ["vss", "reset_mid"], "cmp"),
-        device("MBBN2", 1, 0.15, ["vss", "reset_n"], "outb_b"),
-        device("MBBN1", 2, 0.15, ["vss", "outb_b"], "outb"),
     ]
     logic_p = [
         device("MEP1", 2, 0.15, ["vdd", "cmp_en_b"], "cmp_en"),
@@ -162,47 +265,47 @@ def draw(layout):
         device("MGP1", 2, 0.15, ["vdd", "clk_b"], "clk"),
         device("MGP2", 2, 0.15, ["vdd", "clk_b"], "cmp_en_t"),
         device("MCP", 4, 0.15, ["vdd", "clk_int", "vdd"], "clk_b"),
-        device("MBAP1", 0.42, 0.15, ["vdd", "outa_b"], "outa"),
-        device("MBAP2", 2, 0.15, ["vdd", "set_n"], "outa_b"),
         device("MSP1", 1, 0.15, ["vdd", "cmp"], "set_n"),
         device("MSP2", 1, 0.15, ["vdd", "cmp"], "cmp_n"),
         device("MRP1", 1, 0.15, ["vdd", "cmp_n"], "reset_n"),
         device("MRP2", 1, 0.15, ["vdd", "cmp_n"], "cmp"),
-        device("MBBP2", 2, 0.15, ["vdd", "reset_n"], "outb_b"),
-        device("MBBP1", 0.42, 0.15, ["vdd", "outb_b"], "outb"),
     ]
-    top = device_row(canvas, router, x0 + 6.0, RING, logic_n, "n")
-    top = device_row(canvas, router, x0 + 6.0, top, logic_p, "p")
-    pair_width = 2 * (UNIT + 0.6) + 20 * (UNIT - 0.29) + 0.29
-    width = max(pair_width, row_length(logic_n) + 6.0, row_length(logic_p) + 6.0)
-    right_edge = x0 + width + 1.0 + RING
-    inner_right = right_edge - RING
+    logic_x = 8.0
+    top, _ = device_row(canvas, logic, logic_x, RING, logic_n, "n")
+    top, _ = device_row(canvas, logic, logic_x, top, logic_p, "p")
 
     # INPUT PAIR
-    strip_low = top + 0.4
+    strip_low = PAIR_Y - 1.6
+    if top + 0.4 > strip_low:
+        raise ValueError(f"logic rows reach {top:.2f}, above the pair's tap at {strip_low:.2f}")
     tap(canvas, RING, strip_low, inner_right, strip_low + 0.4)
-    pair_y = strip_low + 0.4 + 1.2
-    pair_row(canvas, router, x0 + (width - pair_width) / 2, pair_y, strip_low + 0.4)
-    strip_low = pair_y + PAIR_W + 1.0
+    pair = Routing(canvas)
+    pair_row(canvas, pair, CENTRE - PAIR_WIDTH / 2, PAIR_Y, strip_low + 0.4)
+    strip_low = PAIR_Y + PAIR_W + 1.0
     tap(canvas, RING, strip_low, inner_right, strip_low + 0.4)
 
-    # LATCH
-    # Mirror images about the centre line, each side with its precharge devices outside.
+    # LATCH AND OUTPUT BUFFERS
+    # One half is drawn for side a and mirrored for side b. The buffers sit
+    # beside the latch, so outa and outb stay inside the latch rows and only
+    # the buffered set_n and reset_n run down to the SR latch.
+    latch = Routing(mirror)
     latch_n = [
+        device("MBAN2", 1, 0.15, ["vss", "set_n"], "outa_b"),
+        device("MBAN1", 2, 0.15, ["vss", "outa_b"], "outa"),
         device("MNA", 10, 0.5, ["xa", "outa", "xa"], "outb"),
-        device("MNB", 10, 0.5, ["xb", "outb", "xb"], "outa"),
     ]
     latch_p = [
+        device("MBAP2", 2, 0.15, ["vdd", "set_n"], "outa_b"),
+        device("MBAP1", 0.42, 0.15, ["vdd", "outa_b"], "outa"),
         device("MRXA", 2, 0.15, ["vdd", "xa"], "clk_int"),
         device("MRA", 2, 0.15, ["vdd", "outa"], "clk_int"),
         device("MPA", 10, 0.5, ["vdd", "outa", "vdd"], "outb"),
-        device("MPB", 10, 0.5, ["vdd", "outb", "vdd"], "outa"),
-        device("MRB", 2, 0.15, ["outb", "vdd"], "clk_int"),
-        device("MRXB", 2, 0.15, ["xb", "vdd"], "clk_int"),
     ]
-    centre = x0 + width / 2
-    top = device_row(canvas, router, centre - row_length(latch_n) / 2, strip_low + 0.4, latch_n, "n")
-    top = device_row(canvas, router, centre - row_length(latch_p) / 2, top, latch_p, "p")
+    latch_base = strip_low + 0.4
+    top, _ = device_row(mirror, latch, CENTRE - LATCH_GAP - row_length(latch_n), latch_base, latch_n, "n")
+    top, p_diffusion = device_row(mirror, latch, CENTRE - LATCH_GAP - row_length(latch_p), top, latch_p, "p")
+    latch.reach("clk_int", CENTRE)
+    latch.reach("vdd", CENTRE)
 
     # RING AND RAILS
     ring_top = top + 0.4
@@ -216,27 +319,71 @@ def draw(layout):
     canvas.box("met2", 0, 0, right_edge, RING)
     for i in range(int(right_edge / 2)):
         canvas.via("met1", "met2", 1 + 2 * i, RING / 2, 1 + 2 * i, RING / 2)
-    rail_y = router.track("vdd", height - TRACK / 2)
-    router.edges["vdd"] = "both"
+    rail_y = height - TRACK / 2
+    canvas.box("met2", 0, rail_y - TRACK / 2, right_edge, height)
+    latch_vdd = latch.ys("vdd")[-1]
+    for x in (CENTRE - LATCH_GAP - row_length(latch_p), CENTRE - 1.0):
+        mirror.box("met2", x, latch_vdd, x + COLUMN, rail_y)
 
-    # COLUMNS AND PORTS
+    # CROSS-COUPLING
+    # The gate column of each half joins the other half's own column on met4.
+    # The two met4 lines cannot both be mirror images, so they run one pitch
+    # apart over the centre of the p row, where nothing lies beneath but the columns.
+    links = (p_diffusion + 4.6, p_diffusion + 5.4)
+    cross_high = links[1] + TRACK / 2
+    own_low = min(latch.ys("outa")) - TRACK / 2
+    latch.column("outa", OWN_X, own_low, cross_high)
+    latch.column("outb", CROSS_X, None, cross_high)
+    for start, end, y in ((CROSS_X, mirrored(OWN_X), links[0]), (mirrored(CROSS_X), OWN_X, links[1])):
+        for x in (start, end):
+            canvas.via("met3", "met4", x + 0.05, y - 0.2, x + COLUMN - 0.05, y + 0.2)
+        canvas.box("met4", min(start, end), y - TRACK / 2, max(start, end) + COLUMN, y + TRACK / 2)
+
+    # LONG COLUMNS
+    # Each column that crosses the pair has its mirror image, clk_int excepted,
+    # which runs on the centre line.
+    top_set = max(latch.ys("set_n")) + TRACK / 2
+    top_clock = max(latch.ys("clk_int")) + TRACK / 2
+    top_xa = max(latch.ys("xa")) + TRACK / 2
+    tail_top = PAIR_Y + max(PAIR_TRACKS["tail"]) + TRACK / 2
+    latch.column("set_n", SET_X)
+    latch.column("xa", XA_X)
+    latch.column("outa_b", BUFFER_X)
+    latch.column("clk_int", CLK_X)
+    logic.column("set_n", SET_X, None, top_set)
+    logic.column("reset_n", mirrored(SET_X), None, top_set)
+    logic.column("clk_int", CLK_X, None, top_clock)
+    for x in (TAIL_X, mirrored(TAIL_X)):
+        logic.column("tail", x, None, tail_top)
+        pair.column("tail", x)
+    for x in (VDD_X, mirrored(VDD_X)):
+        logic.column("vdd", x, None, height)
+        canvas.via("met2", "met3", x + COLUMN / 2, rail_y, x + COLUMN / 2, rail_y)
+    # the xa column runs down past its own track to the xb track, as the xb column must
+    xb_low = PAIR_Y + PAIR_TRACKS["xb"][0] - TRACK / 2
+    pair.column("xa", XA_X, xb_low, top_xa)
+    pair.column("xb", mirrored(XA_X), xb_low, top_xa)
+
+    # PORTS AND LOGIC COLUMNS
     ports = {
-        "inp": router.port("inp", "west", 0, right_edge),
-        "inn": router.port("inn", "west", 0, right_edge),
+        "inp": pair.port("inp", "west", 0, right_edge),
+        "inn": pair.port("inn", "west", 0, right_edge),
         "vss": ("met2", (0, 0, right_edge, RING)),
+        "vdd": ("met2", (0, rail_y - TRACK / 2, right_edge, height)),
     }
     south = ["clk", "cmp_en", "cmp"]
-    multiple = [net for net, count in router.nets().items() if count > 1 and net not in south]
-    columns = {}
+    placed = {"set_n", "reset_n", "clk_int", "tail", "vdd"}
+    local = [net for net, count in logic.nets().items() if count > 1 and net not in south and net not in placed]
     x = RING + 0.6
-    for net in south + sorted(multiple):
-        columns[net] = (x, 0 if net in south else None, None)
+    for net in south + sorted(local):
+        logic.column(net, x, 0 if net in south else None)
+        if net in south:
+            ports[net] = ("met3", (x, 0, x + COLUMN, 1.0))
         x += PITCH
-    for net in south:
-        ports[net] = ("met3", (columns[net][0], 0, columns[net][0] + COLUMN, 1.0))
-    router.finish(0, right_edge, columns)
-    canvas.box("met2", 0, rail_y - TRACK / 2, right_edge, height)
-    ports["vdd"] = ("met2", (0, rail_y - TRACK / 2, right_edge, height))
+    if x > VDD_X:
+        raise ValueError("logic columns run into the vdd column")
+    for router in (logic, pair, latch):
+        router.finish(0, right_edge)
     return cell, ports
 
 
