@@ -23,6 +23,10 @@ LO_WINDOW = 49 / LO_HZ
 COARSE = (4e-3, 8)             # span each side, clock periods each way: 1 mV a decision
 FINE = (0.8e-3, 16)            # 0.1 mV a decision
 CLOCK = 50e-9
+# The trapezoidal rule turns a fast growing mode over when a step is longer than
+# twice its time constant. At 5 ns the latch's regeneration was at times resolved
+# the wrong way for inputs up to 0.5 mV, so the ramps hold the step to 0.5 ns.
+RAMP_STEP = 0.5e-9
 NOISE_BAND = (1e4, 1e9)
 
 
@@ -81,7 +85,7 @@ def lo_level(session):
 
 def comparator_thresholds(session, supply, cycles):
     """Input at the first flip of each ramp direction, in mV."""
-    session.command(f"tran 0.2n {2 * cycles * CLOCK:g} 0 5n")
+    session.command(f"tran 0.2n {2 * cycles * CLOCK:g} 0 {RAMP_STEP:g}")
     time = session.vector("time")
     output = session.vector("v(if_p)") - session.vector("v(if_n)")
     decided = session.vector("v(cmp)") > supply / 2
