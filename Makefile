@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG = signoff/promixcal.toml
 
-.PHONY: all setup rtl layout extracted unit signoff test main plots crossings mismatch-codes clean
+.PHONY: all setup rtl layout extracted unit signoff test main plots crossings compression mismatch-codes clean
 
 PYTHON_KLAYOUT ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 LAYOUT = layout/core.py layout/devices.py layout/quad.py layout/tail.py layout/trimdac.py \
@@ -65,13 +65,19 @@ crossings: rtl extracted
 	for bench in $(CROSSING_BENCHES); do signoff sim signoff/crossings.toml $$bench || exit 1; done
 	$(PYTHON) -m promixcal.crossings > doc/crossings.md
 
+# Gain at -50 and -30 dBm at the four corners, for the compression it prints.
+compression: rtl extracted
+	signoff sim $(CONFIG) compression
+
 # The code that cal keeps on five mismatch dies against the model's, in doc/mismatch_codes.md.
 mismatch-codes: rtl extracted
 	signoff sim $(CONFIG) cal_die --corner tt --samples 5
 	signoff sim $(CONFIG) model_offset --corner tt --samples 5
 	$(PYTHON) -m promixcal.compare_codes > doc/mismatch_codes.md
 
-# doc/calibration.png and doc/trim.png from the last signoff run (needs matplotlib)
-plots:
+# doc/calibration.png and doc/trim.png from the last signoff run (needs matplotlib),
+# and doc/core_layout.png from the drawn core
+plots: layout
 	$(PYTHON) -m pip install --no-cache-dir --disable-pip-version-check -q -r requirements-plots.txt
 	$(PYTHON) -m promixcal.plots
+	$(PYTHON_KLAYOUT) layout/picture.py build/gds/core.gds doc/core_layout.png

@@ -4,7 +4,7 @@
 .include $ROOT/circuits/promixcal.spice
 
 * en rises off the clock grid, once the bias has settled from its operating point
-.param enable=313.7n stop={enable+1.4u}
+.param enable=113.7n stop={enable+1.3u}
 .csparam supply={vdd}
 .csparam stop={stop}
 

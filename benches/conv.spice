@@ -1,4 +1,4 @@
-* conv: conversion gain, -50 dBm at 2.45 GHz to the differential IF at 5 MHz, trim at code 0, and compression at -30 dBm
+* conv: conversion gain, -50 dBm at 2.45 GHz to the differential IF at 5 MHz, trim at code 0
 .include $ROOT/benches/fixtures.spice
 .include $ROOT/circuits/core.spice
 .include $ROOT/circuits/frontend.spice
@@ -23,11 +23,5 @@ echo "rf_oc $&rf_oc" > conv.txt
 echo "if_hz 5e6" >> conv.txt
 echo "start 200e-9" >> conv.txt
 echo "periods 2" >> conv.txt
-* second run at -30 dBm for the compression
-alterparam rf_oc=20m
-reset
-tran 10p 600n 0 10p
-wrdata conv_loud.dat v(if_p) v(if_n)
-echo "rf_oc_loud 20e-3" >> conv.txt
 .endc
 .end

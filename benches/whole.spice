@@ -4,8 +4,9 @@
 .include $ROOT/circuits/frontend.spice
 .include $ROOT/circuits/promixcal.spice
 
-* The tone starts once the search has ended and is read over two IF periods.
-.param ramp_time=1u tone=3.6u stop={tone+600n} rf_oc=2m
+* The tone starts once the search has ended, settles for 100 ns and is read
+* over one IF period.
+.param ramp_time=1u tone=3.1u stop={tone+300n} rf_oc=2m
 .csparam supply={vdd}
 .csparam tone={tone}
 .csparam stop={stop}
@@ -31,6 +32,6 @@ echo "vdd $&supply" > whole.txt
 echo "tone $&tone" >> whole.txt
 echo "rf_oc $&rf_oc" >> whole.txt
 echo "if_hz 5e6" >> whole.txt
-echo "periods 2" >> whole.txt
+echo "periods 1" >> whole.txt
 .endc
 .end

@@ -9,4 +9,11 @@ Xtrim mix_p mix_n trim0 trim1 trim2 trim3 trim4 trim5 trim6 cmp_en ib_dac vdd vs
 * IF PATH
 Xifamp mix_p mix_n if_p if_n ib_if vdd vss ifamp
 Xcmp if_p if_n clk cmp_en cmp vdd vss comparator
+
+* KICKBACK CAPACITORS
+* The comparator's input pair pulls a common-mode charge from the IF outputs at
+* every decision. Where the two outputs see unequal loads that charge turns into
+* a differential error of the order of a quarter step, unless it lands in these.
+XCkick_p if_p vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=1 ; 1.8 pF
+XCkick_n if_n vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=1
 .ends core

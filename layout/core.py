@@ -10,7 +10,7 @@ import ifamp
 import quad
 import tail
 import trimdac
-from devices import Canvas
+from devices import Canvas, mim
 
 # FLOORPLAN
 # Signal flows west to east: secondary into the quad, mix nets to the IF
@@ -24,6 +24,15 @@ IFAMP_AT = (92.0, 107.0)
 COMPARATOR_AT = (222.0, 53.3)
 WIDTH = 266.0
 HEIGHT = 181.0
+
+KICK = 30.0                            # kickback capacitors, 1.8 pF each
+KICK_P_AT = (170.0, 140.0)
+KICK_N_AT = (170.0, 92.0)
+KICK_N_RISER = 185.0
+KICK_GROUND = 88.0
+PIN_P = 168.0                          # IF pins rise on met4 beside the capacitors
+PIN_N = 210.0
+VSS_RISER = 159.0                      # the IF amplifier's vss riser on met4
 
 VSS_RAIL = (4.0, 7.0)                  # met2 in the south channel
 VDD_RAIL = (178.0, 180.0)              # met2 along the north edge
@@ -136,16 +145,30 @@ def draw(layout):
     # IF OUTPUTS
     out_p, out_n = centre(amplifier["if_p"]), centre(amplifier["if_n"])
     in_p, in_n = centre(decision["inp"]), centre(decision["inn"])
-    turn = 200.0
+    turn = 206.0
     wiring.via("met2", "met3", out_p)
     wiring.path("met3", [out_p, (in_p[0], out_p[1]), in_p])
     wiring.via("met2", "met3", in_p)
     wiring.via("met2", "met3", out_n)
-    wiring.path("met3", [out_n, (turn, out_n[1]), (turn, in_n[1]), in_n])
+    wiring.path("met3", [out_n, (PIN_N, out_n[1])])
+    wiring.path("met3", [(turn, out_n[1]), (turn, in_n[1]), in_n])
     wiring.via("met2", "met3", in_n)
-    for name, point, x in (("if_p", out_p, 190.0), ("if_n", out_n, 195.0)):
+    for name, point, x in (("if_p", out_p, PIN_P), ("if_n", out_n, PIN_N)):
         wiring.via("met3", "met4", (x, point[1]))
         wiring.pin("met4", name, (x, point[1]), "north")
+
+    # KICKBACK CAPACITORS
+    # Bottom plates on vss, joined on met4 to the IF amplifier's vss riser.
+    kick_p = mim(canvas, *KICK_P_AT, KICK, KICK)
+    kick_n = mim(canvas, *KICK_N_AT, KICK, KICK)
+    top_p, top_n = kick_p["top"], kick_n["top"]
+    wiring.line("met4", (PIN_P, (top_p[1] + top_p[3]) / 2), (top_p[0] + 0.5, (top_p[1] + top_p[3]) / 2))
+    wiring.line("met4", (KICK_N_RISER, top_n[3] - 0.5), (KICK_N_RISER, out_n[1]))
+    wiring.via("met3", "met4", (KICK_N_RISER, out_n[1]))
+    bottom_x = (kick_n["bottom"][0] + kick_n["bottom"][2]) / 2
+    wiring.line("met4", (bottom_x, kick_n["bottom"][1]), (bottom_x, kick_p["bottom"][3]), width=0.48)
+    wiring.line("met4", (bottom_x, kick_n["bottom"][1]), (bottom_x, KICK_GROUND), width=0.48)
+    wiring.line("met4", (VSS_RISER, KICK_GROUND), (bottom_x, KICK_GROUND), width=0.48)
 
     # SOUTH PINS
     # Bias currents, trim bits and the comparator's lines leave on met3. The
@@ -192,9 +215,9 @@ def draw(layout):
     _, (x0, y0, x1, y1) = decision["vss"]
     canvas.box("met2", 230.0, VSS_RAIL[0], 232.0, y1)
     _, (x0, y0, x1, y1) = amplifier["vss"]
-    canvas.via("met2", "met4", 158.0, y0, 160.0, y1)
-    canvas.box("met4", 158.0, sum(VSS_RAIL) / 2, 160.0, y1)
-    canvas.via("met2", "met4", 158.0, VSS_RAIL[0], 160.0, VSS_RAIL[1])
+    canvas.via("met2", "met4", VSS_RISER - 1.0, y0, VSS_RISER + 1.0, y1)
+    canvas.box("met4", VSS_RISER - 1.0, sum(VSS_RAIL) / 2, VSS_RISER + 1.0, y1)
+    canvas.via("met2", "met4", VSS_RISER - 1.0, VSS_RAIL[0], VSS_RISER + 1.0, VSS_RAIL[1])
     canvas.box("met2", 240.0, 0.0, 244.0, VSS_RAIL[1])
     canvas.pin("met2", "vss", 240.0, 0.0, 244.0, 1.0)
 

@@ -191,14 +191,23 @@ def gain_db(amplitude, open_circuit):
     return 20 * math.log10(amplitude / (open_circuit / 2))
 
 
+def tone_gain_db(folder, data, source):
+    """Gain of one tone run that the conv deck wrote."""
+    settings, _, time, output = load(folder, "conv", data)
+    amplitude = tone_amplitude(time, output, settings["if_hz"], settings["start"], int(settings["periods"]))
+    return gain_db(amplitude, settings[source])
+
+
 def conv(folder):
+    """Gain at -50 dBm."""
+    return [("gain_db", tone_gain_db(folder, "conv", "rf_oc"))]
+
+
+def compression(folder):
     """Gain at -50 dBm, and its drop at -30 dBm."""
-    gains = []
-    for data, source in (("conv", "rf_oc"), ("conv_loud", "rf_oc_loud")):
-        settings, _, time, output = load(folder, "conv", data)
-        amplitude = tone_amplitude(time, output, settings["if_hz"], settings["start"], int(settings["periods"]))
-        gains.append(gain_db(amplitude, settings[source]))
-    return [("gain_db", gains[0]), ("gain_loud_db", gains[1]), ("compression_db", gains[0] - gains[1])]
+    quiet = tone_gain_db(folder, "conv", "rf_oc")
+    loud = tone_gain_db(folder, "conv_loud", "rf_oc_loud")
+    return [("gain_db", quiet), ("gain_loud_db", loud), ("compression_db", quiet - loud)]
 
 
 def trim(folder):
@@ -253,7 +262,7 @@ def whole(folder):
             ("done_us", done * 1e6)]
 
 
-BENCHES = {"conv": conv, "trim": trim, "core_trim": core_trim, "cal": cal, "whole": whole}
+BENCHES = {"conv": conv, "compression": compression, "trim": trim, "core_trim": core_trim, "cal": cal, "whole": whole}
 
 
 def main(argv=None):

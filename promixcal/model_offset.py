@@ -21,7 +21,7 @@ LO_RUN = 100e-9
 LO_WINDOW = 49 / LO_HZ
 # comparator ramps: a coarse pass finds the threshold, a fine one resolves it
 COARSE = (4e-3, 8)             # span each side, clock periods each way: 1 mV a decision
-FINE = (0.8e-3, 16)            # 0.1 mV a decision
+FINE = (0.6e-3, 12)            # 0.1 mV a decision, past the coarse pass's half step
 CLOCK = 50e-9
 # The trapezoidal rule turns a fast growing mode over when a step is longer than
 # twice its time constant. At 5 ns the latch's regeneration was at times resolved
@@ -51,6 +51,8 @@ class Die:
         self.session = session
         self.bits = None
         self.enable = None
+        self.levels = {}
+        self.commons = {}
 
     def set(self, code=None, enable=None, **others):
         changes = dict(others)
@@ -66,13 +68,13 @@ class Die:
             self.session.alter(**changes)
 
     def op(self, code, enable=0):
-        """Differential IF output in mV at a code, LO off."""
-        self.set(code, enable)
-        self.session.command("op")
-        return (self.session.value("if_p") - self.session.value("if_n")) * 1e3
-
-    def common_mode(self):
-        return (self.session.value("if_p") + self.session.value("if_n")) / 2
+        """Differential IF output in mV at a code, LO off and IF free, once a code."""
+        if (code, enable) not in self.levels:
+            self.set(code, enable)
+            self.session.command("op")
+            self.levels[(code, enable)] = (self.session.value("if_p") - self.session.value("if_n")) * 1e3
+            self.commons[(code, enable)] = (self.session.value("if_p") + self.session.value("if_n")) / 2
+        return self.levels[(code, enable)]
 
 
 def lo_level(session):
@@ -116,7 +118,7 @@ def measure(session, seed, supply):
 
     # BIT WEIGHTS, LO OFF
     levels = {code: die.op(code) for code in TRIM_CODES}
-    common = die.common_mode()
+    common = die.commons[(0, 0)]
     base = levels[0]
     weights = [levels[1 << bit] - base for bit in range(6)] + [levels[-64] - base]
 

@@ -155,7 +155,8 @@ def test_conv_end_to_end(tmp_path):
                     [time, 1.2 + amplitude / 2 * np.sin(2 * math.pi * 5e6 * time),
                      1.2 - amplitude / 2 * np.sin(2 * math.pi * 5e6 * time)])
     (tmp_path / "conv.txt").write_text("rf_oc 0.002\nif_hz 5e6\nstart 200e-9\nperiods 2\nrf_oc_loud 0.02\n")
-    figures = dict(measure.conv(str(tmp_path)))
+    assert dict(measure.conv(str(tmp_path)))["gain_db"] == pytest.approx(22, abs=0.05)
+    figures = dict(measure.compression(str(tmp_path)))
     assert figures["gain_db"] == pytest.approx(22, abs=0.05)
     assert figures["gain_loud_db"] == pytest.approx(21.2, abs=0.05)
     assert figures["compression_db"] == pytest.approx(0.8, abs=0.05)
@@ -183,7 +184,7 @@ def test_garbled_table_fails(tmp_path):
 
 
 def test_missing_files_fail(tmp_path):
-    for bench in ("conv", "trim", "cal", "whole"):
+    for bench in ("conv", "compression", "trim", "core_trim", "cal", "whole"):
         with pytest.raises(MeasureError):
             measure.BENCHES[bench](str(tmp_path))
 
