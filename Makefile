@@ -42,10 +42,14 @@ build/extracted/core.reduced.spice: build/gds/core.gds circuits/core.spice circu
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# At most four runs at once: on this machine's eight cores every run slowed by
+# about two when all eight ran, which took the whole-circuit run past its limit.
+JOBS ?= $(shell n=$$(nproc); [ $$n -gt 4 ] && n=4; echo $$n)
+
 signoff: rtl extracted
-	signoff run signoff/core.toml
-	signoff run $(CONFIG)
-	signoff run signoff/crossings.toml
+	signoff run signoff/core.toml -j $(JOBS)
+	signoff run $(CONFIG) -j $(JOBS)
+	signoff run signoff/crossings.toml -j $(JOBS)
 
 # README's test command: the project's own tests, then sign-off, whole
 test: setup unit signoff
@@ -58,21 +62,29 @@ clean:
 	rm -rf build
 
 # LONGER RECORDS
-# Outside CI. Every bench once at each crossed corner, tabled in doc/crossings.md.
+# Outside CI. Every bench once at each crossed corner, each run in its own
+# folder, tabled in doc/crossings.md.
 CROSSING_BENCHES = lna_sp lna_noise trim conv cal startup comparator
+CROSSING_CORNERS = ss_cold_low ss_hot_low ff_cold_high ff_hot_low ff_hot_high fs_hot_low fs_cold_high \
+	sf_hot_low sf_cold_high
 
 crossings: rtl extracted
-	for bench in $(CROSSING_BENCHES); do signoff sim signoff/crossings.toml $$bench || exit 1; done
-	$(PYTHON) -m promixcal.crossings > doc/crossings.md
+	rm -rf build/crossings
+	mkdir -p build/crossings
+	for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do echo $$bench $$corner; done; done | \
+		xargs -P $(JOBS) -L 1 sh -c 'ramps=""; [ $$0 = startup ] && ramps="--at ramp=1u,100u"; \
+		signoff sim signoff/crossings.toml $$0 --corner $$1 $$ramps --out build/crossings/$$0_$$1 \
+		> build/crossings/$$0_$$1.log 2>&1'
+	$(PYTHON) -m promixcal.crossings --root build/crossings > doc/crossings.md
 
 # Gain at -50 and -30 dBm at the four corners, for the compression it prints.
 compression: rtl extracted
-	signoff sim $(CONFIG) compression
+	signoff sim $(CONFIG) compression -j $(JOBS)
 
 # The code that cal keeps on five mismatch dies against the model's, in doc/mismatch_codes.md.
 mismatch-codes: rtl extracted
-	signoff sim $(CONFIG) cal_die --corner tt --samples 5
-	signoff sim $(CONFIG) model_offset --corner tt --samples 5
+	signoff sim $(CONFIG) cal_die --corner tt --samples 5 -j $(JOBS)
+	signoff sim $(CONFIG) model_offset --corner tt --samples 5 -j $(JOBS)
 	$(PYTHON) -m promixcal.compare_codes > doc/mismatch_codes.md
 
 # doc/calibration.png and doc/trim.png from the last signoff run (needs matplotlib),

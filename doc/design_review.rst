@@ -1,12 +1,14 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, and a second review of
-the plan and the specification followed. Every finding that held is listed
-here with its fix and the run that shows the fix holds. Runs are benches of
-``signoff/promixcal.toml`` unless named otherwise. Findings whose part is not
-built yet name the bench that will cover them, and that bench stands in
-``signoff/pending``. Figures in the fix and covering-run columns come from
+The plan was reviewed before any circuit was drawn, a second review of the
+plan and the specification followed, and a third review took the mismatch
+and drawn-core sections before they were built. Every finding that held is
+listed here with its fix and the run that shows the fix holds. Runs are
+benches of ``signoff/promixcal.toml`` unless named otherwise, and since the
+core is drawn every bench simulates its reduced extraction. Findings whose
+part is not built yet name the bench that will cover them, and that bench
+stands in ``signoff/pending``. Figures in the first two tables come from
 CI's sign-off run of 2026-12-20 on the schematic, unless a row names another
 run. Figures in the failing-case column are the reviews' own hand estimates.
 
@@ -47,7 +49,7 @@ First review
      - serious
      - Cell k is 2^k copies of one unit device, set by m and mult together.
      - trim at every corner; bit weights per mismatch sample in
-       model_offset (pending)
+       model_offset
    * - 4
      - Comparator offset counted only the input pair. Minimum-size latch
        pairs add about 2 mV sigma.
@@ -55,15 +57,15 @@ First review
      - Input pair of 150 um2 or more at L 0.5 um or more, latch pairs of
        8 um2 or more at L 0.5 um or more.
      - model_offset, comparator offset alone in each sample
-       (offset_after_trim_mismatch, pending)
+       (offset_after_trim_mismatch, comparator_offset_sigma)
    * - 5
      - Gain 20 to 25 dB above the plan's budget. The quad cuts off near
        -40 dBm and conv would measure a compressed gain.
      - serious
      - Gain set down by a larger Ls with Cex, a step-down secondary and R_L.
        Benches use -50 dBm.
-     - conv at every corner, with gain at -30 dBm and its compression
-       printed beside the -50 dBm gain; the model's P1dB (pending)
+     - conv at every corner; the compression record at -30 dBm
+       (``make compression``, outside CI); the model's P1dB (pending)
    * - 6
      - A sign-only search keeps a code on one side of zero, so the residual
        reaches a whole step.
@@ -129,3 +131,67 @@ Second review
        100 us ramp (bias_ready_supply, at most 1.6 V), and the offset at
        full supply after the search that the ramp started, LO off
        (offset_after_ramp)
+
+Review of the mismatch and drawn-core plan
+------------------------------------------
+
+Figures in the covering-run column come from the sign-off runs named in the
+README's results section, with the core extracted, unless a row names
+another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run
+   * - 11
+     - frontend.spice passed ``wire={wire}`` to the core. An extracted core
+       has no parameters, so every bench would stop at once.
+     - serious
+     - The core instance passes no parameter, and the drawn blocks lost
+       their wire loads.
+     - every bench of ``signoff/promixcal.toml`` and
+       ``signoff/crossings.toml``, on the reduced extraction of the core
+   * - 12
+     - Magic extracts every finger and copy, about 1,000 devices, which
+       would slow every transient five to seven times.
+     - serious
+     - ``promixcal/reduce.py`` merges parallel transistors into one
+       instance with m and mult both set to their count (989 devices into
+       154 instances) and keeps every capacitor. Resistors and MIMs stay one
+       a line, because the kit's width-named resistors drop m.
+     - ``signoff/core.toml`` (the core's extracted key: LVS match and
+       capacitance kept); the CPU minutes of each bench in the README
+   * - 13
+     - A mismatch draw belongs to a device's place in the expanded
+       netlist, so figures from separate decks come from different dies.
+     - serious
+     - model_offset runs one ngspice session a die (bit weights by .op, the
+       100 ns LO transient, the comparator ramped both ways with the IF
+       forced, .noise), and the model's search takes the output at each
+       code that it tries from an .op in that session.
+     - model_offset over 30 samples (offset_after_trim_mismatch,
+       comparator_offset_sigma, offset_before_trim_in_range)
+   * - 14
+     - One C_F put its bottom plate on mix_n only, and the quad's end
+       dummies shared the switches' diffusion.
+     - minor
+     - C_F is two MIMs connected anti-parallel, and the quad's dummies sit
+       on their own diffusion tied to vss.
+     - LVS of the core; offset before trim on the extracted core (trim)
+   * - 15
+     - The port list of the drawn core left out clk and wrote trim[6:0].
+     - minor
+     - The core's pins carry core.spice's names, clk among them.
+     - LVS of the core (``signoff/core.toml``)
+   * - 16
+     - R_L drawn as unit strips against a one-strip schematic, which
+       simulates each strip's heads wrong.
+     - minor
+     - R_L is four strips of w 2.85 l 11.02, two a side in parallel, each a
+       line of quad.spice (699 ohm a side at tt, heads included).
+     - trim and cal at ss_hot on the extracted core

@@ -3,9 +3,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-import klayout.db as db
-
-from devices import Canvas, grid, tap
+from devices import Canvas, grid, tap, write_alone
 from ifamp import transistor, short_dummy, extend_down, PITCH, TRACK, COLUMN
 
 GAP = 0.5                      # diffusion to diffusion in a row of small devices
@@ -388,12 +386,4 @@ def draw(layout):
 
 
 if __name__ == "__main__":
-    layout = db.Layout()
-    layout.dbu = 0.001
-    cell, ports = draw(layout)
-    canvas = Canvas(layout, cell)
-    for name, (metal, box) in ports.items():
-        canvas.pin(metal, name, *box)
-    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-    os.makedirs(os.path.join(root, "build", "gds"), exist_ok=True)
-    layout.write(os.path.join(root, "build", "gds", "comparator.gds"))
+    write_alone(draw, "comparator")

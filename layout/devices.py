@@ -1,5 +1,6 @@
 """Device and wiring primitives for the drawn core, on SKY130 layers, in um."""
 import math
+import os
 
 import klayout.db as db
 
@@ -225,3 +226,28 @@ def mim(canvas, x, y, w, l):
     canvas.cuts("via3", x + w + 1.3, y + 0.1, x + w + 1.5, y + l - 0.1, 0.2, 0.2)
     bottom = canvas.box("met4", x + w + 1.16, y - 0.14, x + w + 1.64, y + l + 0.14)
     return {"top": top, "bottom": bottom, "box": (x - 0.2, y - 0.2, x + w + 1.66, y + l + 0.2)}
+
+
+# BLOCKS
+
+def rails(canvas, east, top, rail):
+    """vss along the south edge and vdd along the north, on met1 and met2 with via1 between."""
+    for metal in ("met1", "met2"):
+        canvas.box(metal, 0, 0, east, rail)
+        canvas.box(metal, 0, top - rail, east, top)
+    canvas.cuts("via1", 0.2, 0.2, east - 0.2, rail - 0.2, 0.15, 0.17)
+    canvas.cuts("via1", 0.2, top - rail + 0.2, east - 0.2, top - 0.2, 0.15, 0.17)
+    return {"vss": ("met1", (0, 0, east, rail)), "vdd": ("met1", (0, top - rail, east, top))}
+
+
+def write_alone(draw, name):
+    """A block on its own in build/gds/NAME.gds, with a pin on every port, for its own checks."""
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell, ports = draw(layout)
+    canvas = Canvas(layout, cell)
+    for port, (metal, box) in ports.items():
+        canvas.pin(metal, port, *box)
+    os.makedirs(os.path.join(root, "build", "gds"), exist_ok=True)
+    layout.write(os.path.join(root, "build", "gds", f"{name}.gds"))

@@ -3,9 +3,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-import klayout.db as db
-
-from devices import Canvas, mos, res_high_po, tap, HEAD
+from devices import Canvas, HEAD, mos, res_high_po, tap, write_alone
 
 TRACK = 0.5                    # met2 track height, also the port size
 PITCH = 0.8                    # track pitch
@@ -265,12 +263,4 @@ def draw(layout):
 
 
 if __name__ == "__main__":
-    layout = db.Layout()
-    layout.dbu = 0.001
-    cell, ports = draw(layout)
-    canvas = Canvas(layout, cell)
-    for name, (metal, box) in ports.items():
-        canvas.pin(metal, name, *box)
-    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-    os.makedirs(os.path.join(root, "build", "gds"), exist_ok=True)
-    layout.write(os.path.join(root, "build", "gds", "ifamp.gds"))
+    write_alone(draw, "ifamp")

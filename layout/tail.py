@@ -1,10 +1,8 @@
 import os
 import sys
 
-import klayout.db as db
-
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from devices import Canvas, mos, res_high_po, ring  # noqa: E402
+from devices import Canvas, mos, rails, res_high_po, ring, write_alone  # noqa: E402
 from quad import hline, mim_left, stack, vline  # noqa: E402
 
 # FLOORPLAN
@@ -36,13 +34,7 @@ def draw(layout):
     ports = {}
 
     # RAILS
-    for metal in ("met1", "met2"):
-        canvas.box(metal, 0, 0, EAST, RAIL)
-        canvas.box(metal, 0, TOP - RAIL, EAST, TOP)
-    canvas.cuts("via1", 0.2, 0.2, EAST - 0.2, RAIL - 0.2, 0.15, 0.17)
-    canvas.cuts("via1", 0.2, TOP - RAIL + 0.2, EAST - 0.2, TOP - 0.2, 0.15, 0.17)
-    ports["vss"] = ("met1", (0, 0, EAST, RAIL))
-    ports["vdd"] = ("met1", (0, TOP - RAIL, EAST, TOP))
+    ports.update(rails(canvas, EAST, TOP, RAIL))
 
     # SPINES
     join = {-1: CENTRE - HALF - 0.8, 1: CENTRE + HALF + 0.8}
@@ -150,12 +142,4 @@ def draw(layout):
 
 
 if __name__ == "__main__":
-    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-    layout = db.Layout()
-    layout.dbu = 0.001
-    cell, ports = draw(layout)
-    canvas = Canvas(layout, cell)
-    for name, (metal, box) in ports.items():
-        canvas.pin(metal, name, *box)
-    os.makedirs(os.path.join(root, "build", "gds"), exist_ok=True)
-    layout.write(os.path.join(root, "build", "gds", "tail.gds"))
+    write_alone(draw, "tail")

@@ -1,10 +1,8 @@
 import os
 import sys
 
-import klayout.db as db
-
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from devices import Canvas, mos, tap  # noqa: E402
+from devices import Canvas, mos, tap, write_alone  # noqa: E402
 
 # UNIT ARRAY
 UNIT_L = 12.0
@@ -331,12 +329,4 @@ def draw(layout):
 
 
 if __name__ == "__main__":
-    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-    layout = db.Layout()
-    layout.dbu = 0.001
-    cell, ports = draw(layout)
-    canvas = Canvas(layout, cell)
-    for name, (metal, box) in ports.items():
-        canvas.pin(metal, name, *box)
-    os.makedirs(os.path.join(root, "build", "gds"), exist_ok=True)
-    layout.write(os.path.join(root, "build", "gds", "trimdac.gds"))
+    write_alone(draw, "trimdac")

@@ -92,36 +92,32 @@ def parse_device(line_number, fields):
             "kind": category, "line": line_number}
 
 
-def size_key(parameters):
-    return tuple(round(parameters[name], 6) for name in ("w", "l") if name in parameters)
-
-
 def group_key(device):
+    """Transistors in parallel: same model, gate, body and size, drain and source either way round."""
     drain, gate, source, body = device["nets"]
-    return (device["model"], frozenset((drain, source)), gate, body, size_key(device["parameters"]))
+    size = tuple(round(device["parameters"][name], 6) for name in ("w", "l"))
+    return (device["model"], frozenset((drain, source)), gate, body, size)
 
 
 def merge(devices):
-    """One instance for a group of parallel devices."""
+    """One transistor for a group in parallel, its junctions averaged in the first one's orientation."""
     first = devices[0]
     if len(devices) == 1:
         return first
     nets = list(first["nets"])
     count = sum(device["parameters"].get("m", 1) for device in devices)
-    parameters = {name: value for name, value in first["parameters"].items()
-                  if name in ("w", "l")}
-    if first["kind"] == "fet":
-        areas = {"ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0}
-        for device in devices:
-            junction = dict(device["parameters"])
-            if device["nets"][0] != nets[0]:
-                junction["ad"], junction["as"] = junction.get("as", 0), junction.get("ad", 0)
-                junction["pd"], junction["ps"] = junction.get("ps", 0), junction.get("pd", 0)
-            share = device["parameters"].get("m", 1)
-            for name in areas:
-                areas[name] += junction.get(name, 0) * share
-        for name, total in areas.items():
-            parameters[name] = total / count
+    parameters = {name: first["parameters"][name] for name in ("w", "l")}
+    areas = {"ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0}
+    for device in devices:
+        junction = dict(device["parameters"])
+        if device["nets"][0] != nets[0]:
+            junction["ad"], junction["as"] = junction.get("as", 0), junction.get("ad", 0)
+            junction["pd"], junction["ps"] = junction.get("ps", 0), junction.get("pd", 0)
+        share = device["parameters"].get("m", 1)
+        for name in areas:
+            areas[name] += junction.get(name, 0) * share
+    for name, total in areas.items():
+        parameters[name] = total / count
     parameters["m"] = count
     parameters["mult"] = count
     return {"name": first["name"], "model": first["model"], "nets": nets, "parameters": parameters}

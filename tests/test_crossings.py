@@ -5,7 +5,8 @@ from promixcal.measure import MeasureError
 
 
 def run(root, bench, corner, text, log="run.log"):
-    folder = root / f"crossings.sim.{bench}" / "spec" / bench / corner
+    base = corner.split("_ramp")[0]
+    folder = root / f"{bench}_{base}" / "spec" / bench / corner
     folder.mkdir(parents=True, exist_ok=True)
     (folder / log).write_text(text)
 

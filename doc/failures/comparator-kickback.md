@@ -15,6 +15,29 @@ A stronger tail would make the kick larger. The fix goes the other way: tail W 0
 | ss_hot_low | +1.95 | -71 | -20 | +1.89 | +0.25 |
 | sf_hot_low | -0.25 | -89 | -30 | +1.99 | +0.53 |
 
-The decision for 0.5 mV now takes up to 13.9 ns (ss_hot), against 4.9 ns before, and stays inside the evaluation phase at every corner. The glitch and memory offset did not return. cal at fs_hot_low now keeps code -19 and leaves 0.03 mV after trim.
+The decision for 0.5 mV now takes up to 13.9 ns (ss_hot, schematic), against 4.9 ns before, and stays inside the evaluation phase at every corner. The glitch and memory offset did not return. cal at fs_hot_low then kept code -19 and left 0.37 mV after trim on the schematic.
 
 Note that some error remains. With the bench's load imbalance of about 5 % the error is still up to 0.53 mV at the hot corners (sf_hot_low), so an input smaller than that can be read with the wrong sign. A real die has R_D mismatch well under 1 %, which scales the error down in proportion.
+
+## On the extracted core
+
+With the core drawn and the comparator redrawn as mirror images, the weaker
+tail was no longer enough. The first sign-off run on the extracted core left
+1.29 mV after trim at tt with a 2.03 mV step and 1.49 mV at ss_cold with a
+1.74 mV step, in cal and cal_neg alike, where half-step centring leaves at
+most half a step. Both were inside the 6 mV limit, but the kept code was one
+off.
+
+Cause: the same kickback, now through the extracted pair's wiring. A scratch
+copy of the cal bench with an ideal 2 pF from each IF output to ground left
+0.20 mV at ss_cold and 0.41 mV at fs_hot_low, which showed that the kick and
+not the search was at fault.
+
+Fix: two MIMs of 1.8 pF (30 by 30 um) from if_p and if_n to vss in the core,
+drawn between the IF amplifier and the comparator. The kick's charge now lands
+in a capacitance ten times that of the nodes, so the load imbalance turns it
+into a far smaller differential error. The IF outputs' time constant rises
+to about 5.5 ns, still under the 7 ns that settling a 64-step swing to a
+quarter step needs, and the conversion gain at tt falls by 0.02 dB (conv,
+25.26 dB). cal leaves 0.20 mV at ss_cold and 0.41 mV at fs_hot_low on the
+extracted core (single runs of cal at those corners, 2026-12-20).
