@@ -143,6 +143,23 @@ def code_bits(code):
     return [(code >> bit) & 1 for bit in range(7)]
 
 
+class Transfer:
+    """The DAC's output at every code, by superposition of its single-bit levels."""
+
+    def __init__(self, levels):
+        missing = [code for code in TRIM_CODES if code not in levels]
+        if missing:
+            raise MeasureError(f"no level for codes {missing}")
+        self.base = levels[0]
+        self.weights = [levels[1 << bit] - self.base for bit in range(6)] + [levels[-64] - self.base]
+        self.mean_step = abs(self.predicted(63) - self.predicted(-64)) / 127
+        self.largest_step = max(abs(self.predicted(code + 1) - self.predicted(code)) for code in range(-64, 63))
+        self.superposition_steps = max(abs(self.predicted(code) - levels[code]) for code in (63, -1)) / self.mean_step
+
+    def predicted(self, code):
+        return self.base + sum(weight for weight, bit in zip(self.weights, code_bits(code)) if bit)
+
+
 def trim_figures(levels, agreement=0.5):
     """Step, ranges and offset before trim from the output at each code of TRIM_CODES.
 
@@ -150,25 +167,16 @@ def trim_figures(levels, agreement=0.5):
     must agree with the sum of the weights within agreement steps, or the
     weights can't stand for the codes between.
     """
-    missing = [code for code in TRIM_CODES if code not in levels]
-    if missing:
-        raise MeasureError(f"no level for codes {missing}")
-    base = levels[0]
-    weights = [levels[1 << bit] - base for bit in range(6)] + [levels[-64] - base]
-
-    def predicted(code):
-        return base + sum(weight for weight, bit in zip(weights, code_bits(code)) if bit)
-
-    steps = [abs(predicted(code + 1) - predicted(code)) for code in range(-64, 63)]
-    mean_step = abs(predicted(63) - predicted(-64)) / 127
+    dac = Transfer(levels)
     for code in (63, -1):
-        error = abs(predicted(code) - levels[code])
-        if error > agreement * mean_step:
-            raise MeasureError(f"code {code}: bit weights predict {predicted(code):.6g} V, "
+        error = abs(dac.predicted(code) - levels[code])
+        if error > agreement * dac.mean_step:
+            raise MeasureError(f"code {code}: bit weights predict {dac.predicted(code):.6g} V, "
                                f"measured {levels[code]:.6g} V")
     zero = (levels[0] + levels[-1]) / 2
+    mean_step = dac.mean_step
     return {
-        "step_mv": max(steps) * 1e3,
+        "step_mv": dac.largest_step * 1e3,
         "range_pos_mv": abs(levels[63] - zero) * 1e3,
         "range_neg_mv": abs(levels[-64] - zero) * 1e3,
         "offset_pre_mv": abs(zero) * 1e3,

@@ -48,6 +48,24 @@ def superposed(offset_pre_mv, weights_mv):
     return output
 
 
+def running(static_mv, running_zero_mv, scale):
+    """Output with the LO running, from the static (LO off) output at each code.
+
+    The commutating quad loads the mix nodes differently from the static one,
+    so the DAC's slope changes by a factor k, and LO self-mixing moves the
+    output at code 0:
+
+        v_LO(code) = v_LO(0) + k (v_op(code) - v_op(0))
+    """
+    factor = finite("LO slope factor", scale)
+    zero = finite("output with the LO running at code 0", running_zero_mv)
+    base = finite("static output at code 0", static_mv(0))
+
+    def output(code):
+        return zero + factor * (finite(f"static output at code {code}", static_mv(code)) - base)
+    return output
+
+
 # SEARCH
 
 @dataclass

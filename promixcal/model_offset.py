@@ -10,14 +10,15 @@ import sys
 
 import numpy as np
 
-from promixcal.measure import TRIM_CODES, MeasureError, code_bits, window_mean
-from promixcal.model import ModelError, search
+from promixcal.measure import TRIM_CODES, MeasureError, Transfer, code_bits, window_mean
+from promixcal.model import ModelError, running as with_lo, search
 from promixcal.spice import Session, SpiceError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 LO_AMPLITUDE = 0.503
 LO_HZ = 2.445e9
 LO_RUN = 100e-9
+LO_PROBE_RUN = 60e-9           # the second LO run, for the DAC's slope with the LO running
 LO_WINDOW = 49 / LO_HZ
 # comparator ramps: a coarse pass finds the threshold, a fine one resolves it
 COARSE = (4e-3, 8)             # span each side, clock periods each way: 1 mV a decision
@@ -77,12 +78,12 @@ class Die:
         return self.levels[(code, enable)]
 
 
-def lo_level(session):
+def lo_level(session, run):
     """Differential IF output in mV with the LO running, over its last 49 periods."""
-    session.command(f"tran 20p {LO_RUN:g} 0 20p")
+    session.command(f"tran 20p {run:g} 0 20p")
     time = session.vector("time")
     output = session.vector("v(if_p)") - session.vector("v(if_n)")
-    return window_mean(time, output, LO_RUN - LO_WINDOW, LO_RUN) * 1e3
+    return window_mean(time, output, run - LO_WINDOW, run) * 1e3
 
 
 def comparator_thresholds(session, supply, cycles):
@@ -119,33 +120,38 @@ def measure(session, seed, supply):
     # BIT WEIGHTS, LO OFF
     levels = {code: die.op(code) for code in TRIM_CODES}
     common = die.commons[(0, 0)]
+    dac = Transfer(levels)
     base = levels[0]
-    weights = [levels[1 << bit] - base for bit in range(6)] + [levels[-64] - base]
-
-    def predicted(code):
-        return base + sum(weight for weight, bit in zip(weights, code_bits(code)) if bit)
-
-    steps = [abs(predicted(code + 1) - predicted(code)) for code in range(-64, 63)]
-    mean_step = abs(predicted(63) - predicted(-64)) / 127
-    figures["step_mv"] = max(steps)
-    figures["superposition_steps"] = max(abs(predicted(code) - levels[code]) for code in (63, -1)) / mean_step
+    figures["step_op_mv"] = dac.largest_step
+    figures["superposition_steps"] = dac.superposition_steps
     half_step = die.op(0, enable=1) - base
 
-    # OFFSET BEFORE TRIM, LO RUNNING
+    # LO RUNNING
+    # The commutating quad loads the mix nodes less than the static one, so the
+    # DAC's slope with the LO running is scaled from a second code, on the side
+    # that the search will take.
     die.set(0, enable=0, lo=LO_AMPLITUDE)
-    shift = lo_level(session) - base
-    zero = (levels[0] + levels[-1]) / 2 + shift
+    running = lo_level(session, LO_RUN)
+    probe = 32 if running + (levels[-1] - base) / 2 > 0 else -32
+    static = die.op(probe)
+    die.set(probe)
+    scale = (lo_level(session, LO_PROBE_RUN) - running) / (static - base)
+    figures["lo_shift_mv"] = running - base
+    figures["lo_scale"] = scale
+
+    output = with_lo(die.op, running, scale)
+    zero = (output(0) + output(-1)) / 2
+    figures["step_mv"] = scale * dac.largest_step
     figures["offset_pre_mv"] = zero
-    figures["lo_shift_mv"] = shift
-    figures["range_pos_mv"] = abs(levels[63] + shift - zero)
-    figures["range_neg_mv"] = abs(levels[-64] + shift - zero)
+    figures["range_pos_mv"] = abs(output(63) - zero)
+    figures["range_neg_mv"] = abs(output(-64) - zero)
     needed = figures["range_pos_mv"] if zero > 0 else figures["range_neg_mv"]
     figures["range_margin_mv"] = needed - abs(zero)
 
     # COMPARATOR ALONE, IF FORCED
     centre = 0.0
     for span, cycles in (COARSE, FINE):
-        die.set(enable=1, lo=0, force=2, vcm=common, centre=centre * 1e-3, span=span, cycles=cycles, period=CLOCK)
+        die.set(0, enable=1, lo=0, force=2, vcm=common, centre=centre * 1e-3, span=span, cycles=cycles, period=CLOCK)
         rising, falling = comparator_thresholds(session, supply, cycles)
         centre = (rising + falling) / 2
     figures["comparator_offset_mv"] = centre
@@ -156,10 +162,7 @@ def measure(session, seed, supply):
     figures["noise_mv"] = noise_mv(session)
 
     # SEARCH
-    def output(code):
-        return die.op(code) + shift
-
-    result = search(output, half_step, figures["comparator_offset_mv"], figures["noise_mv"], seed)
+    result = search(output, scale * half_step, figures["comparator_offset_mv"], figures["noise_mv"], seed)
     figures["offset_mv"] = result.offset_mv
     figures["code"] = result.code
     return figures

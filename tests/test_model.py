@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from promixcal.model import ModelError, search, superposed
+from promixcal.model import ModelError, running, search, superposed
 
 STEP = 2.0
 BINARY = [-STEP * (1 << bit) for bit in range(6)] + [64 * STEP]
@@ -45,6 +45,28 @@ def test_swapped_comparator_sign_is_caught():
     swapped = run(lambda code: -superposed(37.3, BINARY)(code))
     assert good.offset_mv <= STEP / 2
     assert swapped.offset_mv > 6
+
+
+# LO RUNNING
+
+def test_running_output_scales_about_code_zero():
+    static = superposed(10.0, BINARY)
+    output = running(static, 3.0, 1.25)
+    assert output(0) == pytest.approx(3.0)
+    assert output(8) == pytest.approx(3.0 + 1.25 * (static(8) - static(0)))
+    assert output(-64) - output(0) == pytest.approx(1.25 * 64 * STEP)
+
+
+def test_running_output_moves_the_kept_code():
+    # static v(code) = 9 - 2 code, with the LO 3 mV at code 0 and slope 1.25
+    result = run(running(superposed(10.0, BINARY), 3.0, 1.25), half=1.25)
+    assert result.code == 1
+    assert result.offset_mv == pytest.approx(0.5)
+
+
+def test_garbled_scale_fails():
+    with pytest.raises(ModelError):
+        running(superposed(10.0, BINARY), 3.0, "steep")
 
 
 # UNEQUAL WEIGHTS
