@@ -228,6 +228,72 @@ def mim(canvas, x, y, w, l):
     return {"top": top, "bottom": bottom, "box": (x - 0.2, y - 0.2, x + w + 1.66, y + l + 0.2)}
 
 
+# ROUTING
+
+TRACK = 0.5                    # met2 track height, also the port size
+COLUMN = 0.5                   # met3 column width
+
+
+class Routing:
+    """Horizontal met2 tracks joined by vertical met3 columns.
+
+    A net may have several columns. A track runs from its first to its last
+    via or column, and on to the cell edge where its net is a port there.
+    """
+
+    def __init__(self, canvas):
+        self.canvas = canvas
+        self.tracks = {}
+        self.columns = []
+        self.edges = {}
+
+    def track(self, net, y):
+        self.tracks[round(y, 3)] = (net, [])
+        return y
+
+    def drop(self, x, y):
+        self.canvas.via("met1", "met2", x, y, x, y)
+        self.tracks[round(y, 3)][1].append(x)
+
+    def reach(self, net, x):
+        for name, xs in self.tracks.values():
+            if name == net:
+                xs.append(x)
+
+    def column(self, net, x, low=None, high=None):
+        self.columns.append((net, x, low, high))
+
+    def ys(self, net):
+        return sorted(y for y, (name, _) in self.tracks.items() if name == net)
+
+    def nets(self):
+        count = {}
+        for net, _ in self.tracks.values():
+            count[net] = count.get(net, 0) + 1
+        return count
+
+    def port(self, net, edge, left, right):
+        self.edges[net] = edge
+        y = self.ys(net)[0]
+        x0 = left if edge == "west" else right - 1.0
+        return ("met2", (x0, y - TRACK / 2, x0 + 1.0, y + TRACK / 2))
+
+    def finish(self, left, right):
+        for y, (net, xs) in self.tracks.items():
+            xs = xs + [x + k * COLUMN for name, x, _, _ in self.columns if name == net for k in (0, 1)]
+            edge = self.edges.get(net)
+            x0 = left if edge in ("west", "both") or not xs else min(xs) - 0.4
+            x1 = right if edge in ("east", "both") or not xs else max(xs) + 0.4
+            self.canvas.box("met2", x0, y - TRACK / 2, x1, y + TRACK / 2)
+        for net, x, low, high in self.columns:
+            ys = self.ys(net)
+            bottom = min([y - TRACK / 2 for y in ys] + ([low] if low is not None else []))
+            top = max([y + TRACK / 2 for y in ys] + ([high] if high is not None else []))
+            self.canvas.box("met3", x, bottom, x + COLUMN, top)
+            for y in ys:
+                self.canvas.via("met2", "met3", x + COLUMN / 2, y, x + COLUMN / 2, y)
+
+
 # BLOCKS
 
 def rails(canvas, east, top, rail):

@@ -3,61 +3,9 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from devices import Canvas, HEAD, mos, res_high_po, tap, write_alone
+from devices import COLUMN, HEAD, Canvas, Routing, mos, res_high_po, tap, write_alone
 
-TRACK = 0.5                    # met2 track height, also the port size
 PITCH = 0.8                    # track pitch
-COLUMN = 0.5                   # met3 column width
-
-
-class Router:
-    """Horizontal met2 tracks, joined by vertical met3 columns.
-
-    A track runs from its first to its last via, and on to the cell edge where
-    its net is a port there.
-    """
-
-    def __init__(self, canvas):
-        self.canvas = canvas
-        self.tracks = {}
-        self.edges = {}
-
-    def track(self, net, y):
-        self.tracks[round(y, 3)] = (net, [])
-        return y
-
-    def drop(self, x, y):
-        self.canvas.via("met1", "met2", x, y, x, y)
-        self.tracks[round(y, 3)][1].append(x)
-
-    def nets(self):
-        count = {}
-        for net, _ in self.tracks.values():
-            count[net] = count.get(net, 0) + 1
-        return count
-
-    def finish(self, left, right, columns):
-        for y, (net, xs) in self.tracks.items():
-            if net in columns:
-                xs = xs + [columns[net][0], columns[net][0] + COLUMN]
-            edge = self.edges.get(net)
-            x0 = left if edge in ("west", "both") or not xs else min(xs) - 0.4
-            x1 = right if edge in ("east", "both") or not xs else max(xs) + 0.4
-            self.canvas.box("met2", x0, y - TRACK / 2, x1, y + TRACK / 2)
-        for net, (x, low, high) in columns.items():
-            ys = [y for y, (name, _) in self.tracks.items() if name == net]
-            bottom = min([y - TRACK / 2 for y in ys] + ([low] if low is not None else []))
-            top = max([y + TRACK / 2 for y in ys] + ([high] if high is not None else []))
-            self.canvas.box("met3", x, bottom, x + COLUMN, top)
-            for y in ys:
-                self.canvas.via("met2", "met3", x + COLUMN / 2, y, x + COLUMN / 2, y)
-
-    def port(self, net, edge, left, right):
-        """The end of one of the net's tracks on the west or east edge."""
-        self.edges[net] = edge
-        y = min(y for y, (name, _) in self.tracks.items() if name == net)
-        x0 = left if edge == "west" else right - 1.0
-        return ("met2", (x0, y - TRACK / 2, x0 + 1.0, y + TRACK / 2))
 
 
 def transistor(canvas, x, y, w, l, nf, kind="n", gate="top"):
@@ -195,7 +143,7 @@ def res_row(canvas, router, x, y, units, bottom_tracks, top_tracks, ring_left, r
 def draw(layout):
     cell = layout.create_cell("ifamp")
     canvas = Canvas(layout, cell)
-    router = Router(canvas)
+    router = Routing(canvas)
 
     ring = 0.6
     x0 = 9.0                   # room for the met3 columns on the west
@@ -253,10 +201,10 @@ def draw(layout):
         "vdd": ("met2", (0, top_rail - 0.4, right_edge, top)),
         "vss": ("met2", (0, 0, right_edge, ring)),
     }
-    columns = {net: (1.2 + 1.0 * k, None, None) for k, net in enumerate(
-        ["src_p", "src_n", "if_p", "if_n", "load_p2", "load_n2"])}
-    columns["ib_if"] = (8.2, 0, None)
-    router.finish(0, right_edge, columns)
+    for k, net in enumerate(["src_p", "src_n", "if_p", "if_n", "load_p2", "load_n2"]):
+        router.column(net, 1.2 + 1.0 * k)
+    router.column("ib_if", 8.2, low=0)
+    router.finish(0, right_edge)
     canvas.box("met2", 0, top_rail - 0.4, right_edge, top)
 
     return cell, ports
