@@ -1,12 +1,11 @@
 """The code that the transistors keep against the model's, seed by seed."""
-import argparse
 import glob
 import os
 import re
 import sys
 
 from promixcal.measure import MeasureError
-from promixcal.runs import figures
+from promixcal.runs import figures, print_table
 
 
 def samples(root, bench, figure):
@@ -46,15 +45,7 @@ def table(root):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="compare kept codes of cal_die and model_offset")
-    parser.add_argument("--root", default="build/signoff")
-    arguments = parser.parse_args(argv)
-    try:
-        print(table(arguments.root), end="")
-    except MeasureError as error:
-        print(f"compare_codes: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return print_table("compare_codes", "compare kept codes of cal_die and model_offset", "build/signoff", table, argv)
 
 
 if __name__ == "__main__":

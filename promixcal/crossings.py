@@ -1,11 +1,10 @@
 """The crossed-corner table, from the run folders that make crossings leaves."""
-import argparse
 import glob
 import os
 import sys
 
 from promixcal.measure import MeasureError
-from promixcal.runs import figures
+from promixcal.runs import figures, print_table
 
 CORNERS = ["ss_cold_low", "ss_hot_low", "ff_cold_high", "ff_hot_low", "ff_hot_high",
            "fs_hot_low", "fs_cold_high", "sf_hot_low", "sf_cold_high"]
@@ -55,15 +54,7 @@ def table(root):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="print the crossed-corner table")
-    parser.add_argument("--root", default="build/crossings")
-    arguments = parser.parse_args(argv)
-    try:
-        print(table(arguments.root), end="")
-    except MeasureError as error:
-        print(f"crossings: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return print_table("crossings", "print the crossed-corner table", "build/crossings", table, argv)
 
 
 if __name__ == "__main__":

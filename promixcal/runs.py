@@ -1,6 +1,10 @@
 """Figures that signoff's run folders hold, for the records kept outside CI."""
+import argparse
 import os
 import re
+import sys
+
+from promixcal.measure import MeasureError
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 LOGS = ("run.log", "post.log", "command.log")
@@ -19,3 +23,16 @@ def figures(folder):
                 if match:
                     found[match.group(1)] = float(match.group(2))
     return found
+
+
+def print_table(name, description, root, table, argv=None):
+    """A record's command: the table that table(root) writes, or its error and exit 1."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--root", default=root)
+    arguments = parser.parse_args(argv)
+    try:
+        print(table(arguments.root), end="")
+    except MeasureError as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+    return 0
