@@ -161,7 +161,7 @@ another run.
        would slow every transient five to seven times.
      - serious
      - ``promixcal/reduce.py`` merges parallel transistors into one
-       instance with m and mult both set to their count (989 devices into
+       instance with m and mult both set to their count (991 devices into
        154 instances) and keeps every capacitor. Resistors and MIMs stay one
        a line, because the kit's width-named resistors drop m.
      - ``signoff/core.toml`` (the core's extracted key: LVS match and
