@@ -6,7 +6,8 @@ import sys
 
 from promixcal.measure import MeasureError
 
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+# "name = number", and ngspice's measure line "name = number at= where"
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)(\s+at=\s*\S+)?\s*$")
 LOGS = ("run.log", "post.log", "command.log")
 
 

@@ -32,3 +32,8 @@ def test_garbled_figure_fails(tmp_path):
     run(tmp_path, "lna_sp", "sf_cold_high", "s11_db = minus twelve\n")
     with pytest.raises(MeasureError):
         crossings.value(str(tmp_path), "lna_sp", "sf_cold_high", "s11_db")
+
+
+def test_measure_line_with_its_place(tmp_path):
+    run(tmp_path, "lna_sp", "ss_cold_low", "s11_db              =  -1.541870e+01 at=  2.400000e+09\n")
+    assert crossings.value(str(tmp_path), "lna_sp", "ss_cold_low", "s11_db") == -15.4187
