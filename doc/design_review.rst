@@ -195,3 +195,42 @@ another run.
      - R_L is four strips of w 2.85 l 11.02, two a side in parallel, each a
        line of quad.spice (699 ohm a side at tt, heads included).
      - trim and cal at ss_hot on the extracted core
+
+Crossed corners
+---------------
+
+The locked corners move the passives with the transistors. Every bench ran
+once, outside CI, at nine crossings that the specification's ranges allow
+(``signoff/crossings.toml``, ``make crossings``, extracted core); the table
+with every figure is ``doc/crossings.md``. Two cases failed or came close
+while the core was being drawn, and both stay as rows that CI runs at the
+crossings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 30 36
+
+   * - Case
+     - Fix
+     - Covering run
+   * - Noise figure less than 1 dB inside its limit at ff_hot_high (4.04 dB)
+       and at the locked ss_hot (4.24 dB), schematic, with the primary
+       tuned on the skirt by 2 pF.
+     - Primary retuned by 2.4 pF and M1 set to 4.5 mA
+       (``doc/failures/noise-margin-hot.md``).
+     - lna_noise at the nine crossings (lna_noise_figure_crossed, worst
+       3.79 dB at ff_hot_high) and at the locked corners (worst 3.94 dB at
+       ss_hot); lna_sp (s11_crossed, worst -14.6 dB); conv over the
+       crossings 21.0 to 28.4 dB (``doc/crossings.md``).
+   * - At fs, 85 C, 1.62 V with low passives, cal kept the neighbour code and
+       left 2.18 mV with a 2.28 mV step: the comparator read its own
+       kickback as input, not a slow decision.
+     - Comparator tail weakened to W 0.5, then 1.8 pF MIMs at the IF outputs
+       on the drawn core (``doc/failures/comparator-kickback.md``).
+     - cal at fs_hot_low (offset_after_trim_slow_nmos, 0.41 mV against
+       1.25 mV); comparator for 0.5 mV from both previous states at the four
+       locked corners (comparator_decision, at most 17.3 ns) and the nine
+       crossings (comparator_decision_crossed, at most 17.3 ns).
+
+The figures in the covering-run column are from the pre-CI sign-off run and
+the crossing sweep of 2026-12-20 named in the README, on the extracted core.

@@ -23,36 +23,93 @@ successive-approximation search through a StrongARM comparator sets a signed
 
 ## Results
 
-All figures come from schematic simulation with junction areas and estimated
-wire loads, since no block is drawn yet. They are from the sign-off run that CI
-made on 2026-12-20 (`signoff run signoff/promixcal.toml`, ending SIGNOFF
-OPEN), at the corner of each column. The corners are the specification's: tt
-(1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -40 C) and ff_cold
-(1.98 V, -40 C), with the passives following the transistors.
+The figures below come from `make signoff` on a clean clone of this
+commit's sources, run on 2026-12-20 before CI (`signoff run` on
+`signoff/core.toml`, `signoff/promixcal.toml` and `signoff/crossings.toml`);
+CI's run of the same sources is deterministic and its verdicts are given
+under Run time. In every bench the core (quad, tail, trim DAC, IF amplifier,
+comparator) is the reduction of Magic's extraction of the drawn core
+(extracted); the LNA, transformer and bias are not drawn and run from their
+schematics, which is why `signoff` marks each row "met on the schematic".
+The corners are the specification's: tt (1.8 V, 27 C), ss_hot (1.62 V,
+85 C), ss_cold (1.62 V, -40 C) and ff_cold (1.98 V, -40 C), with the
+passives following the transistors.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| conversion gain, -50 dBm (dB) | at least 14 | 23.20 | 23.64 | 24.51 | 24.39 |
-| gain drop at -30 dBm (dB) | printed | 0.035 | 0.043 | 0.058 | 0.067 |
-| LNA noise figure, worst in band (dB) | at most 5 | 3.09 | 4.28 | 2.82 | 1.89 |
-| S11, worst in band (dB) | at most -8 (stretch -10) | -24.6 | -16.1 | -18.0 | -10.2 |
-| trim step (mV) | at most 3 | 2.10 | 2.39 | 1.79 | 1.72 |
-| trim range, positive and negative (mV) | at least 90 | 133.1 | 150.8 | 113.7 | 109.0 |
-| offset before trim (mV) | printed | 0.0004 | 0.0010 | 0.0005 | 0.0004 |
-| offset after trim, planted offset of each sign (mV) | at most 6 | 0.72 | 1.17 | 0.92 | 0.97 |
-| calibration time from en (us) | at most 1.2 | 0.890 | 0.893 | 0.890 | 0.890 |
-| supply current after calibration (mA) | at most 10.5 at tt | 7.10 | | | |
-| bias start-up after 1 us and 100 us ramps (us) | at most 2 | 0 | 0 | 0 | 0 |
-| supply at which bias_ready rises, 100 us ramp (V) | at most 1.6 | 1.481 | 1.502 | 1.488 | 1.468 |
-| offset after a search started during the ramp, LO off (mV) | at most 6 | 1.00 | 1.21 | 0.85 | 0.86 |
-| whole circuit: ramp, calibration, then conversion gain (dB) | at least 14 at tt | 23.31 | | | |
+| conversion gain, -50 dBm (dB) | at least 14 | 25.26 | 26.68 | 26.51 | 25.31 |
+| LNA noise figure, worst in band (dB) | at most 5 | 2.85 | 3.94 | 2.78 | 1.85 |
+| S11, worst in band (dB) | at most -8 (stretch -10) | -23.8 | -17.2 | -16.7 | -11.3 |
+| trim step (mV) | at most 3 | 2.03 | 2.45 | 1.74 | 1.63 |
+| trim range, positive and negative (mV) | at least 90 | 128.9 | 154.7 | 110.5 | 103.6 |
+| offset before trim, no mismatch (mV) | printed | 0.004 | 0.010 | 0.008 | 0.001 |
+| offset after trim, planted negative offset (mV) | at most 6 | 1.29 | 0.29 | 0.20 | 0.41 |
+| offset after trim, planted positive offset (mV) | at most 6 | 1.29 | 0.31 | 0.22 | 0.41 |
+| calibration time from en, worse sign (us) | at most 1.2 | 0.8914 | 0.8896 | 0.8875 | 0.8902 |
+| supply current after calibration (mA) | at most 10.5 at tt | 7.74 | | | |
+| bias start-up after the 1 us ramp (us); 0 after the 100 us ramp | at most 2 | 0.21 | 0.39 | 0.62 | 0.06 |
+| supply at which bias_ready rises, 100 us ramp (V) | at most 1.6 | 1.478 | 1.500 | 1.485 | 1.464 |
+| offset after a search started during the ramp, LO off (mV) | at most 6 | 0.95 | 1.20 | 0.81 | 0.81 |
+| comparator decision, 0.5 mV after the other sign (ns) | at most 24 (project) | 10.9 | 17.3 | 16.4 | 7.9 |
+| whole circuit: ramp, calibration, then conversion gain (dB) | at least 14 at tt | 25.42 | | | |
+| core alone: trim step behind the secondary, LO off (mV) | at most 3 (project) | 1.91 | 2.39 | 1.63 | 1.61 |
 
 The offset before trim is near zero because the corner runs carry no
 mismatch. The calibration benches therefore plant an offset of about 50 mV
-of either sign with unequal kit resistors at the IF outputs (40 to 60 mV over
-the corners), and the search removes it to the figures above. The mismatch
-run, the model's agreement and its input compression point (a stretch row),
-and the extracted core are still open (see Open items).
+of either sign with unequal kit resistors at the IF outputs, and the search
+removes it to the figures above. The last row is `signoff/core.toml`'s,
+with the core's DRC, LVS and its planted layout faults (see The drawn core).
+The input compression point (a stretch row) and the model's agreement come
+with the model's gain part (see Open items).
+
+### Mismatch
+
+Over 30 fixed mismatch seeds at tt, model_offset takes each die in one
+ngspice session on the extracted core: the DAC's bit weights and the step
+by .op with the LO off, scaled by the slope of a second LO run (the step
+with the LO running is 1.06 times that by .op at tt); the offset before trim
+from a 100 ns LO transient; the comparator's offset from ramps of both
+directions with its inputs forced; and the noise at the decision as an
+estimate from .noise. The search of `rtl/sar.sv`, written again in
+`promixcal/model.py`, then runs on those figures with each visited code's
+output from an .op at that code.
+
+| row | limit | over the 30 seeds |
+|---|---|---|
+| offset after trim (mV) | at most 6 | worst 3.52 (seed 29, comparator offset 1.49 mV), least 0.03 |
+| comparator offset, sigma (mV) | at most 0.55 (project) | 0.43 |
+| trim range left beyond the offset before trim (mV) | at least 0 (project) | at least 106.8 |
+| LNA current, sigma over mean, lna_bias (project) | at most 0.05 | 0.040 |
+
+The DAC's superposition error at the extreme codes is 0.05 to 0.11 of a step
+over the seeds, the offset before trim -24.3 to 16.3 mV, the step with the LO
+running 1.91 to 2.34 mV and the noise estimate 0.43 to 0.47 mV rms. `make mismatch-codes` runs the transistor calibration
+(cal_die) on five of the same seeds and compares the kept code with the
+model's; its result, matches and misses, is in `doc/mismatch_codes.md`.
+
+### Crossed corners
+
+`make crossings` ran every bench once, outside CI, at nine crossings that the
+specification's ranges allow (slow transistors cold and hot with low
+passives, fast transistors cold at 1.98 V with high passives and hot at
+1.62 V with either, fs and sf at both temperature ends against the
+passives), with the core extracted. Every row held: noise figure at most
+3.79 dB (ff_hot_high), S11 at most -14.6 dB, conversion gain 21.0 to
+28.4 dB, trim step at most 2.47 mV with ranges of at least 102 mV, offset
+after trim at most 0.93 mV, comparator decision at most 17.3 ns. The table is
+`doc/crossings.md`. CI keeps four of these as rows of `signoff/crossings.toml`
+at all nine crossings: the noise figure, S11, the comparator's decision time,
+and the offset after trim at fs, 85 C, 1.62 V, low passives (0.41 mV against
+the project's 1.25 mV), where comparator kickback once kept the neighbour
+code.
+
+### Start-up current
+
+startup prints the peak supply current of each ramp. On the 1 us ramp it
+peaks at 8.76 mA at tt, 8.21 at ss_hot, 5.96 at ss_cold and 9.81 at ff_cold
+(7.68, 7.94, 5.62 and 8.26 mA on the 100 us ramp), against 7.7 mA settled at
+tt; over the crossings it reaches 10.6 mA at the hot corners. The
+specification sets no limit on it.
 
 ## Ports
 
@@ -75,14 +132,15 @@ adds the search logic, which runs in Icarus through ngspice's d_cosim.
 
 | block | file | design |
 |---|---|---|
-| LNA | `lna.spice` | nfet_01v8 M1 and cascode of 150 um at L 0.15, 4.5 mA, Ls 1.15 nH (Q 8) on chip, Cex 0.5 pF, Cin 5 pF, primary tuned by a 2 pF MIM |
+| LNA | `lna.spice` | nfet_01v8 M1 and cascode of 150 um at L 0.15, 4.5 mA from a replica of two of M1's 5 um fingers at its current density, Ls 1.15 nH (Q 8) on chip, Cex 0.5 pF, Cin 5 pF, primary tuned by a 2.4 pF MIM |
 | transformer | `transformer.spice` | lumped: primary 1.2 nH, secondary halves 1.5 nH, k 0.6 to the primary and 0.7 between the halves, Q 8 at 2.45 GHz |
-| quad | `quad.spice` | four 20/0.15 um switches, C_LO 0.97 pF, gate bias from a replica switch, R_L 700 ohm, C_F 2 pF |
+| quad | `quad.spice` | four 20/0.15 um switches, C_LO 0.97 pF, gate bias from a replica switch, R_L 700 ohm a side as two res_high_po strips (w 2.85, l 11.02) in parallel, C_F two anti-parallel 1 pF MIMs |
 | tail | `tail.spice` | cascode sink of 1.0 mA from 20 uA, 100 unit copies |
 | trim DAC | `trimdac.spice` | seven cells of 2^k copies of a W 1 L 12 unit (about 1.07 uA), steering pairs, half-step cell while cmp_en is high |
 | IF amplifier | `ifamp.spice` | 320/0.15 um pair, R_S and R_D built from one 227 ohm unit, 0.8 mA a side, gain 1.6 |
-| comparator | `comparator.spice` | StrongARM, 400/0.5 um input pair, 20/0.5 um latch pairs, NAND SR latch, clock gate from clk and cmp_en |
-| bias | `bias.spice` | beta multiplier in weak inversion with a res_high_po resistor, start-up, PMOS outputs, bias_ready with a supply trip point |
+| comparator | `comparator.spice` | StrongARM, 400/0.5 um input pair, 20/0.5 um latch pairs, a W 0.5 tail that limits its kickback, NAND SR latch, clock gate from clk and cmp_en |
+| core | `core.spice` | the five blocks above, and a 1.8 pF MIM from each IF output to vss that holds the comparator's kickback |
+| bias | `bias.spice` | beta multiplier in weak inversion (10 uA) with a res_high_po resistor, start-up, PMOS outputs on a gate line filtered by about 20 kohm, bias_ready with a supply trip point |
 | SAR logic | `rtl/sar.sv` | two-flop reset synchroniser on en and bias_ready, one settle cycle, seven trials of two cycles |
 
 The trim code is two's complement. Cell k steers its current to mix_p when
@@ -100,22 +158,59 @@ search keeps the nearest code.
 | settle: cmp_en and the half-step cell on | 1 | 200 ns |
 | seven trials: code at one edge, decision at the next, read at the third | 14 | 900 ns |
 
+## The drawn core
+
+`layout/core.py` draws the core with klayout.db into `build/gds/core.gds`
+(`make layout`; no GDS is committed), one file a block under `layout/`: quad
+with R_L, C_LO and C_F at the north-west, tail and trim DAC array along the
+south, IF amplifier in the middle and the comparator at the IF outputs on the
+east edge, with a vss rail along the south channel and vdd along the north.
+It measures 266 by 181.7 um, 48,324 um2, which is over the plan's budget of
+0.03 mm2 (see Open items). `signoff/core.toml` (kind analog) signs it off on
+its own: zero DRC errors in the kit's KLayout deck and in Magic, an LVS match
+against `circuits/core.spice`, the reduced extraction through its
+`extracted` key, the core's trim step behind the secondary's source
+impedance at the four corners, and two planted faults, a missing via in the
+DAC array and a wrong cell count in the schematic, both caught by LVS (the
+pre-CI run above: SIGNOFF PASS).
+
+Magic's capacitance-only extraction finds 991 devices. `promixcal/reduce.py`
+merges parallel transistors of equal size and nets into one instance with m
+and mult set to their count, keeps every capacitor, and leaves resistors and
+MIMs one a line, which gives 154 devices; every bench simulates that netlist
+(`make extracted`).
+
+![core layout](doc/core_layout.png)
+
 ## Design notes
 
-- The transformer primary is tuned by 2 pF to a peak near 3.05 GHz, so the
-  band sits on its rising skirt. Tuned at 2.45 GHz, the chain had too much
-  gain, and lowering it cost noise figure. On the skirt a high MIM corner
-  makes up for slow devices, and the gain spreads by less than 1.5 dB.
+- The transformer primary is tuned by 2.4 pF to a peak above the band, so
+  the band sits on its rising skirt. Tuned at 2.45 GHz, the chain had too
+  much gain, and lowering it cost noise figure. On the skirt a high MIM corner
+  makes up for slow devices; the crossings show the case where it does not
+  (slow transistors with low passives), and the gain there is still 23.3 dB
+  or more with the noise figure at most 3.44 dB.
 - clk enters the drawn core, for the comparator's clock gate.
 - The trim DAC's unit is ib_dac/7 (about 1.07 uA), which puts the step at
-  2.1 mV at tt and the range at 109 mV or more at every corner.
-- The comparator draws about 74 uA while it is clocked, during calibration
-  only. Its input pair is sized by the offset budget, 0.43 mV sigma by hand.
-  A one-off block run outside CI (20 fixed-seed mismatch samples of the
-  comparator alone, 2026-12-20, tt) gave 0.42 mV.
+  2.03 mV at tt and the range at 102 mV or more at every corner and crossing.
+- In cal at tt the search leaves 1.29 mV with a 2.03 mV step, where
+  half-step centring would leave at most half a step: the kept code is the
+  neighbour of the nearest. While the comparator is clocked, the IF outputs
+  carry about 0.5 mV of differential ripple and a shift of about 0.33 mV, so
+  that when done rises they move by 1.35 mV instead of the half step's
+  1.02 mV. Both come from the bench's planted offset: its unequal loads
+  (11.7 and 90 kohm) turn the comparator's common-mode kick into a
+  differential one. cal_die at tt without mismatch, whose IF loads are equal,
+  showed ripple under 0.05 mV and a shift of 1.00 mV at done (one run,
+  2026-12-20, extracted core). The 1.8 pF capacitors at the IF outputs and
+  the weaker tail hold the error to this size
+  (`doc/failures/comparator-kickback.md`), and the 6 mV limit holds with room.
+- The comparator's input pair is sized by the offset budget, 0.43 mV sigma by
+  hand, and model_offset measures 0.43 mV over 30 seeds. Its current while
+  clocked (74 uA before the tail was weakened) has not been measured since.
 - bias_ready rises about 1 us after the reference has settled, the PMOS
-  mirrors have headroom and the supply has passed a trip point, which CI's
-  startup runs put at 1.47 to 1.50 V. An enable held high through a slow
+  mirrors have headroom and the supply has passed a trip point, which the
+  startup runs put at 1.46 to 1.50 V. An enable held high through a slow
   ramp therefore starts the search on a working IF chain.
 - Every design failure met on the way has a short note in `doc/failures/`,
   and `doc/design_review.rst` lists the review findings with the runs that
@@ -128,7 +223,7 @@ needs first:
 
 ```
 make main     # the whole circuit at the typical corner, printing its figures
-make test     # the project's own tests, then signoff run on signoff/promixcal.toml
+make test     # the project's own tests, then signoff run on the three configurations
 ```
 
 The project needs the sign-off command `signoff`, which comes with the
@@ -144,24 +239,34 @@ matplotlib (`requirements-plots.txt`).
 |---|---|
 | `circuits/` | the subcircuits, one block a file |
 | `rtl/sar.sv` | the search logic |
+| `layout/` | the drawn core, one klayout.db script a block, and `picture.py` for its PNG |
 | `benches/` | plain ngspice decks, one a bench, and `fixtures.spice` (sources and load) |
-| `promixcal/measure.py` | Fourier at 5 MHz, settle detection and trim step extraction for the benches |
-| `signoff/` | the configuration, the locked limits and the pending list |
-| `tests/` | tests of the measurement code, and planted faults in `tests/faults/` |
-| `doc/` | design review and the notes on design failures |
+| `promixcal/` | `measure.py` (Fourier at 5 MHz, settling, trim steps), `reduce.py` (the extraction's reduction), `model.py` (the offset part of the model and the search), `model_offset.py` (its command bench), `spice.py` (ngspice sessions), and the records' tables `crossings.py` and `compare_codes.py` |
+| `signoff/` | the configurations (`core.toml`, `promixcal.toml`, `crossings.toml`), the locked limits and the pending list |
+| `tests/` | tests of the Python code, their small netlists in `tests/cases/`, and planted faults in `tests/faults/` |
+| `doc/` | design review, the crossings table, the kept-code comparison, the notes on design failures, plots |
+
+Outside CI, `make crossings` reruns the crossed corners into
+`doc/crossings.md`, `make mismatch-codes` the kept-code comparison into
+`doc/mismatch_codes.md`, and `make compression` the gain at -50 and -30 dBm
+at the four corners.
 
 ## Open items
 
-Everything not yet built or met stands in `signoff/pending`, with its reason.
-The Python model, the mismatch run, the logic's bench, reset test and
-OpenROAD flow, and the drawn core come next.
+Everything not yet built or met stands in `signoff/pending`, with its reason:
+the model's gain, compression and noise parts with model_agreement, the
+logic's bench, reset test and OpenROAD flow (six rows), their two planted
+faults and the datasheet. Beyond the specification's rows, the drawn core is
+61 % over the plan's 0.03 mm2 area budget, with room left between the blocks
+and in the kickback capacitors; the LNA, transformer and bias are not drawn.
 
 ## Plots
 
 `doc/calibration.png` shows the differential IF output of cal and cal_neg at
 the four corners from en, and `doc/trim.png` the trim bench's code sequence.
 Both are generated by `promixcal/plots.py` (`make plots`) from the run folders
-of CI's sign-off run of 2026-12-20 (schematic).
+of the pre-CI sign-off run of 2026-12-20 named under Results (extracted core).
+`doc/core_layout.png` is drawn from the GDS by `layout/picture.py`.
 
 ![calibration](doc/calibration.png)
 

@@ -41,3 +41,13 @@ to about 5.5 ns, still under the 7 ns that settling a 64-step swing to a
 quarter step needs, and the conversion gain at tt falls by 0.02 dB (conv,
 25.26 dB). cal leaves 0.20 mV at ss_cold and 0.41 mV at fs_hot_low on the
 extracted core (single runs of cal at those corners, 2026-12-20).
+
+What remains is the bench's own load imbalance. In the sign-off run of the
+extracted core cal still leaves 1.29 mV at tt with a 2.03 mV step, the
+neighbour of the nearest code: while the comparator is clocked the IF
+outputs carry about 0.5 mV of differential ripple and a shift of about
+0.33 mV, which the unequal planting loads make from the common-mode kick.
+cal_die at tt without mismatch, whose IF loads are equal, showed ripple
+under 0.05 mV and a 1.00 mV shift when done rose, the half step alone (one
+run, 2026-12-20, extracted core). The mismatch benches (cal_die,
+model_offset) carry no such loads.
