@@ -223,7 +223,7 @@ crossings.
        ss_hot); lna_sp (s11_crossed, worst -14.6 dB); conv over the
        crossings 21.0 to 28.4 dB (``doc/crossings.md``).
    * - At fs, 85 C, 1.62 V with low passives, cal kept the neighbour code and
-       left 2.18 mV with a 2.28 mV step: the comparator read its own
+       left 2.24 mV with a 2.28 mV step: the comparator read its own
        kickback as input, not a slow decision.
      - Comparator tail weakened to W 0.5, then 1.8 pF MIMs at the IF outputs
        on the drawn core (``doc/failures/comparator-kickback.md``).
