@@ -165,6 +165,9 @@ def measure(session, seed, supply):
     result = search(output, scale * half_step, figures["comparator_offset_mv"], figures["noise_mv"], seed)
     figures["offset_mv"] = result.offset_mv
     figures["code"] = result.code
+    # The transient of cal_die carries no device noise, so its code is compared
+    # with the search's code without the noise draw.
+    figures["code_noiseless"] = search(output, scale * half_step, figures["comparator_offset_mv"], 0.0, seed).code
     return figures
 
 
