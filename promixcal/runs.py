@@ -1,8 +1,10 @@
 """Figures that signoff's run folders hold, for the records kept outside CI."""
 import argparse
+import glob
 import os
 import re
 import sys
+import time
 
 from promixcal.measure import MeasureError
 
@@ -24,6 +26,14 @@ def figures(folder):
                 if match:
                     found[match.group(1)] = float(match.group(2))
     return found
+
+
+def run_date(spec):
+    """The day of the newest log under a spec folder (BENCH/CORNER/*.log)."""
+    logs = glob.glob(os.path.join(spec, "*", "*", "*.log"))
+    if not logs:
+        raise MeasureError(f"no run under {spec}")
+    return time.strftime("%Y-%m-%d", time.gmtime(max(os.path.getmtime(log) for log in logs)))
 
 
 def print_table(name, description, root, table, argv=None):
