@@ -89,7 +89,7 @@ model's (`doc/mismatch_codes.md`, runs of 2026-12-20). cal_die's transient
 carries no device noise, so it is matched against the model's search without
 the noise draw: four of five seeds keep the same code, and on the fifth
 (seed 3) the two codes are neighbours that leave 1.00 and 0.92 mV, both
-near half a step. With the noise draw two seeds end one code away.
+near half a step. The noise draw moves the model's code by one on two of the five seeds.
 
 ### Crossed corners
 
