@@ -83,13 +83,13 @@ output from an .op at that code.
 
 The DAC's superposition error at the extreme codes is 0.05 to 0.11 of a step
 over the seeds, the offset before trim -24.3 to 16.3 mV, the step with the LO
-running 1.91 to 2.34 mV and the noise estimate 0.43 to 0.47 mV rms. `make mismatch-codes` runs the transistor calibration
-(cal_die) on five of the same seeds and compares the kept code with the
-model's (`doc/mismatch_codes.md`, runs of 2026-12-20). cal_die's transient
-carries no device noise, so it is matched against the model's search without
-the noise draw: four of five seeds keep the same code, and on the fifth
-(seed 3) the two codes are neighbours that leave 1.00 and 0.92 mV, both
-near half a step. The noise draw moves the model's code by one on two of the five seeds.
+running 1.91 to 2.34 mV and the noise estimate 0.43 to 0.47 mV rms. `make mismatch-codes` runs the transistor calibration (cal_die) on five of
+the same seeds and compares the kept code with the model's
+(`doc/mismatch_codes.md`, runs of 2026-12-20). cal_die's transient carries
+no device noise, so it is matched against the model's search without the
+noise draw: four of five seeds keep the same code, and on the fifth (seed 3)
+the two codes are neighbours that leave 1.00 and 0.92 mV, both near half a
+step. The noise draw moves the model's code by one on two of the five seeds.
 
 ### Crossed corners
 
