@@ -82,8 +82,10 @@ output from an .op at that code.
 | LNA current, sigma over mean, lna_bias (project) | at most 0.05 | 0.040 |
 
 The DAC's superposition error at the extreme codes is 0.05 to 0.11 of a step
-over the seeds, the offset before trim -24.3 to 16.3 mV, the step with the LO
-running 1.91 to 2.34 mV and the noise estimate 0.43 to 0.47 mV rms. `make mismatch-codes` runs the transistor calibration (cal_die) on five of
+over the seeds, the offset before trim -24.3 to 16.3 mV, the step with the
+LO running 1.91 to 2.34 mV and the noise estimate 0.43 to 0.47 mV rms.
+
+`make mismatch-codes` runs the transistor calibration (cal_die) on five of
 the same seeds and compares the kept code with the model's
 (`doc/mismatch_codes.md`, runs of 2026-12-20). cal_die's transient carries
 no device noise, so it is matched against the model's search without the
