@@ -103,9 +103,9 @@ passives), with the core extracted. Every row held: noise figure at most
 3.79 dB (ff_hot_high), S11 at most -14.6 dB, conversion gain 21.0 to
 28.4 dB, trim step at most 2.47 mV with ranges of at least 102 mV, offset
 after trim at most 0.93 mV, comparator decision at most 17.3 ns. The table is
-`doc/crossings.md`. CI keeps four of these as rows of `signoff/crossings.toml`
-at all nine crossings: the noise figure, S11, the comparator's decision time,
-and the offset after trim at fs, 85 C, 1.62 V, low passives (0.41 mV against
+`doc/crossings.md`. CI keeps four rows of `signoff/crossings.toml`: the noise
+figure, S11 and the comparator's decision time at all nine crossings, and
+the offset after trim at fs, 85 C, 1.62 V with low passives (0.41 mV against
 the project's 1.25 mV), where comparator kickback once kept the neighbour
 code.
 
