@@ -23,11 +23,11 @@ successive-approximation search through a StrongARM comparator sets a signed
 
 ## Results
 
-The figures below come from `make signoff` on a clean clone of this
-commit's sources, run on 2026-12-20 before CI (`signoff run` on
-`signoff/core.toml`, `signoff/promixcal.toml` and `signoff/crossings.toml`);
-CI's run of the same sources is deterministic and its verdicts are given
-under Run time. In every bench the core (quad, tail, trim DAC, IF amplifier,
+The figures below come from CI's run of 2026-12-20 on a clean clone
+(`.ci/run`, which calls `make test`: `signoff run` on `signoff/core.toml`,
+`signoff/promixcal.toml` and `signoff/crossings.toml`, ending SIGNOFF PASS,
+OPEN and PASS). A `make signoff` in a scratch clone earlier that day gave the
+same figures in every row. In every bench the core (quad, tail, trim DAC, IF amplifier,
 comparator) is the reduction of Magic's extraction of the drawn core
 (extracted); the LNA, transformer and bias are not drawn and run from their
 schematics, which is why `signoff` marks each row "met on the schematic".
@@ -113,9 +113,14 @@ code.
 
 startup prints the peak supply current of each ramp. On the 1 us ramp it
 peaks at 8.76 mA at tt, 8.21 at ss_hot, 5.96 at ss_cold and 9.81 at ff_cold
-(7.68, 7.94, 5.62 and 8.26 mA on the 100 us ramp), against 7.7 mA settled at
-tt; over the crossings it reaches 10.6 mA at the hot corners. The
-specification sets no limit on it.
+(7.68, 7.94, 5.62 and 8.26 mA on the 100 us ramp), against 7.74 mA settled
+at tt; over the crossings it reaches 10.6 mA at the hot corners. The
+specification sets no limit on it. At tt the peak falls at 2.33 us, during
+the calibration that bias_ready starts, not at the end of the ramp. A copy
+of startup at tt on the 1 us ramp with three added measures (one run,
+2026-12-20, extracted core) found both IF outputs at 1.17 V or more from the
+end of the ramp on, where the first landing's bias overshoot pulled them to
+about 0.15 V for about 100 ns.
 
 ## Ports
 
@@ -278,11 +283,37 @@ of the pre-CI sign-off run of 2026-12-20 named under Results (extracted core).
 
 ## Run time
 
-In CI's run of 2026-12-20 on 8 cores, `.ci/run` took 1283 s of wall time,
-of which `signoff run` spent 1074 s on the rows and 194 s on the planted
-fault. Every ngspice run uses one thread. The whole-circuit run (whole, tt)
-is the longest at 805 s on one thread: 4.2 us of transient with the 2.445 GHz LO at a 20 ps
-step and the logic in d_cosim. The other transients take 3 to 6 minutes each
-(cal and cal_neg 4 to 6, conv with its two tone levels about 5, the 100 us
-startup ramp 3 to 4, trim about 3), and the planted fault reruns trim at the
-four corners. All runs add up to about 110 CPU minutes.
+CI's run of 2026-12-20 on this machine's 8 cores (`.ci/run` on a clean clone,
+empty HOME, `/usr/bin/time` around it) took 1645 s of wall time and 95 CPU
+minutes in all (5596 s user, 102 s system), install and unit tests included.
+Every ngspice run uses one thread, and `make` runs at most four at once (two
+on a 2-core machine, where the same CPU time gives about 50 minutes of wall
+time). The minutes of each bench below are the sums of its runs' times in
+that CI run, from their folders' file times, with the core extracted:
+
+| configuration | bench | runs | minutes | longest run (s) |
+|---|---|---|---|---|
+| core | DRC, LVS, extraction | 3 | 0.5 | 15 |
+| core | core_trim | 4 | 1.0 | 21 |
+| core | planted faults (LVS each) | 2 | 0.1 | 7 |
+| promixcal | lna_sp, lna_noise | 8 | 0.2 | 2 |
+| promixcal | trim | 4 | 9.7 | 148 |
+| promixcal | conv | 4 | 6.7 | 104 |
+| promixcal | cal | 4 | 13.4 | 220 |
+| promixcal | cal_neg | 4 | 13.2 | 216 |
+| promixcal | startup (two ramps) | 8 | 13.5 | 198 |
+| promixcal | comparator | 4 | 0.9 | 15 |
+| promixcal | lna_bias (30 seeds) | 30 | 0.9 | 2 |
+| promixcal | model_offset (30 seeds) | 30 | 22.4 | 54 |
+| promixcal | whole | 1 | 9.4 | 562 |
+| crossings | lna_sp, lna_noise | 18 | 0.4 | 2 |
+| crossings | comparator | 9 | 1.7 | 13 |
+| crossings | cal (fs_hot_low) | 1 | 2.6 | 157 |
+
+The whole-circuit run is the longest: 3.4 us of transient (the 1 us ramp,
+calibration, then 300 ns of the tone) with the 2.445 GHz LO at a 20 ps step
+and the logic in d_cosim.
+The records kept outside CI took, on the same day: `make crossings` 91 CPU
+minutes (63 runs, 31 minutes of wall time at three at once), `make
+mismatch-codes` 18 minutes on one thread (five cal_die dies, then five
+model_offset dies).
