@@ -232,5 +232,5 @@ crossings.
        locked corners (comparator_decision, at most 17.3 ns) and the nine
        crossings (comparator_decision_crossed, at most 17.3 ns).
 
-The figures in the covering-run column are from the pre-CI sign-off run and
-the crossing sweep of 2026-12-20 named in the README, on the extracted core.
+The figures in the covering-run column are from CI's sign-off run and the
+crossing sweep of 2026-12-20 named in the README, on the extracted core.

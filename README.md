@@ -58,7 +58,7 @@ The offset before trim is near zero because the corner runs carry no
 mismatch. The calibration benches therefore plant an offset of about 50 mV
 of either sign with unequal kit resistors at the IF outputs, and the search
 removes it to the figures above. The last row is `signoff/core.toml`'s,
-with the core's DRC, LVS and its planted layout faults (see The drawn core).
+with the core's DRC, LVS and its two planted faults (see The drawn core).
 The input compression point (a stretch row) and the model's agreement come
 with the model's gain part (see Open items).
 
@@ -182,8 +182,8 @@ its own: zero DRC errors in the kit's KLayout deck and in Magic, an LVS match
 against `circuits/core.spice`, the reduced extraction through its
 `extracted` key, the core's trim step behind the secondary's source
 impedance at the four corners, and two planted faults, a missing via in the
-DAC array and a wrong cell count in the schematic, both caught by LVS (the
-pre-CI run above: SIGNOFF PASS).
+DAC array and a wrong cell count in the schematic, both caught by LVS (CI's
+run: SIGNOFF PASS).
 
 Magic's capacitance-only extraction finds 991 devices. `promixcal/reduce.py`
 merges parallel transistors of equal size and nets into one instance with m
