@@ -268,8 +268,12 @@ Everything not yet built or met stands in `signoff/pending`, with its reason:
 the model's gain, compression and noise parts with model_agreement, the
 logic's bench, reset test and OpenROAD flow (six rows), their two planted
 faults and the datasheet. Beyond the specification's rows, the drawn core is
-61 % over the plan's 0.03 mm2 area budget, with room left between the blocks
-and in the kickback capacitors; the LNA, transformer and bias are not drawn.
+61 % over the plan's 0.03 mm2 area budget. The blocks' own boxes add up to
+30,100 um2 (trim DAC array 10,900, quad with R_L, C_LO and C_F 7,600,
+comparator 4,900, IF amplifier 4,300, tail 2,400, read from the GDS) and the
+two kickback capacitors to about 1,900 more, so closer placement alone
+cannot meet the budget; the DAC array's size follows from its W 1 L 12
+unit, chosen for matching. The LNA, transformer and bias are not drawn.
 
 ## Plots
 
