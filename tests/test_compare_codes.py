@@ -42,8 +42,9 @@ def test_missing_sample_fails(tmp_path):
         compare_codes.table(str(tmp_path))
 
 
-def test_missing_code_fails(tmp_path):
+@pytest.mark.parametrize("text", ["offset_mv = 1.1\ncode_noiseless = 2\n", "offset_mv = 1.1\ncode = 2\n"])
+def test_missing_code_fails(tmp_path, text):
     die(tmp_path, 1, 2, 2)
-    sample(tmp_path, "model_offset", 1, "offset_mv = 1.1\ncode = 2\n", "command.log")
+    sample(tmp_path, "model_offset", 1, text, "command.log")
     with pytest.raises(MeasureError):
         compare_codes.table(str(tmp_path))
