@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG = signoff/promixcal.toml
 
-.PHONY: all setup rtl layout extracted unit signoff test main plots crossings compression mismatch-codes clean
+.PHONY: all setup rtl layout extracted unit signoff test main plots crossings band compression transfer mismatch-100 records mismatch-codes clean
 
 PYTHON_KLAYOUT ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 LAYOUT = layout/core.py layout/devices.py layout/quad.py layout/tail.py layout/trimdac.py \
@@ -19,6 +19,29 @@ rtl: build/sar.vvp
 build/sar.vvp: rtl/sar.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ $<
+
+# The logic through the kit's OpenROAD flow, in build/flow/run, printing its
+# slack, violations and power.
+.PHONY: sar-flow
+sar-flow:
+	$(PYTHON) -m promixcal.sar_flow
+
+# LOGIC BENCHES
+# Compiled on every run, so that a patched rtl/sar.sv is never judged by an
+# older build. Each fails when Icarus fails or a figure is missing from its log.
+.PHONY: sar-bench sar-reset
+
+sar-bench:
+	mkdir -p build
+	iverilog -g2012 -o build/sar_bench.vvp benches/sar_bench.sv rtl/sar.sv
+	vvp -n build/sar_bench.vvp > build/sar_bench.log; status=$$?; cat build/sar_bench.log; \
+		[ $$status -eq 0 ] && grep -q '^failures = [0-9]' build/sar_bench.log && grep -q '^cases = [0-9]' build/sar_bench.log
+
+sar-reset:
+	mkdir -p build
+	iverilog -g2012 -o build/sar_reset.vvp benches/sar_reset.sv rtl/sar.sv
+	vvp -n build/sar_reset.vvp > build/sar_reset.log; status=$$?; cat build/sar_reset.log; \
+		[ $$status -eq 0 ] && grep -q '^unknown_outputs = [0-9]' build/sar_reset.log
 
 # DRAWN CORE
 # The GDS is drawn by script, Magic extracts it through signoff, and the benches
@@ -77,9 +100,36 @@ crossings: rtl extracted
 		> build/crossings/$$0_$$1.log 2>&1'
 	$(PYTHON) -m promixcal.crossings --root build/crossings > doc/crossings.md
 
-# Gain at -50 and -30 dBm at the four corners, for the compression it prints.
+# Gain over the band at every corner, with S11 and the noise figure beside it
+BAND = 2.40e9,2.425e9,2.45e9,2.475e9,2.50e9
+
+band: rtl extracted
+	rm -rf build/records/band build/records/lna_sp build/records/lna_noise
+	signoff sim $(CONFIG) conv --at rf_hz=$(BAND) -j $(JOBS) --out build/records/band
+	signoff sim $(CONFIG) lna_sp -j $(JOBS) --out build/records/lna_sp
+	signoff sim $(CONFIG) lna_noise -j $(JOBS) --out build/records/lna_noise
+
+# The chain at tt from -50 to -10 dBm, and the model beside it. rf_oc is the
+# source's open-circuit peak, 2 mV at -50 dBm.
+LEVELS = 2.000e-3,6.325e-3,20.00e-3,31.70e-3,50.24e-3,63.25e-3,79.62e-3,100.2e-3,126.2e-3,158.9e-3,200.0e-3
+
 compression: rtl extracted
-	signoff sim $(CONFIG) compression -j $(JOBS)
+	rm -rf build/records/compression build/records/model
+	signoff sim $(CONFIG) conv --corner tt --at rf_oc=$(LEVELS) -j $(JOBS) --out build/records/compression
+	signoff sim $(CONFIG) model --corner tt --out build/records/model
+
+# trim at every corner, for the transfer plot
+transfer: rtl extracted
+	rm -rf build/records/trim
+	signoff sim $(CONFIG) trim -j $(JOBS) --out build/records/trim
+
+# model_offset over 100 seeds
+mismatch-100: rtl extracted
+	rm -rf build/records/mismatch
+	signoff sim $(CONFIG) model_offset --corner tt --samples 100 -j $(JOBS) --out build/records/mismatch
+
+records: band compression transfer mismatch-100
+	$(PYTHON) -m promixcal.records > doc/records.md
 
 # The code that cal keeps on five mismatch dies against the model's, in doc/mismatch_codes.md.
 mismatch-codes: rtl extracted
@@ -87,8 +137,8 @@ mismatch-codes: rtl extracted
 	signoff sim $(CONFIG) model_offset --corner tt --samples 5 -j $(JOBS)
 	$(PYTHON) -m promixcal.compare_codes > doc/mismatch_codes.md
 
-# doc/calibration.png and doc/trim.png from the last signoff run (needs matplotlib),
-# and doc/core_layout.png from the drawn core
+# The datasheet's curves (needs matplotlib): calibration from the last signoff
+# run, the others from the records, and doc/core_layout.png from the drawn core
 plots: layout
 	$(PYTHON) -m pip install --no-cache-dir --disable-pip-version-check -q -r requirements-plots.txt
 	$(PYTHON) -m promixcal.plots

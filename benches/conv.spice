@@ -7,9 +7,12 @@
 .param rf_oc=2m
 .csparam rf_oc={rf_oc}
 
+* RF anywhere in the band, LO 5 MHz below it
+.param rf_hz=2.45e9
+
 Vdd vdd 0 {vdd}
-Xrf rf_in rf_source amplitude={rf_oc}
-Xlo lo_p lo_n lo_source
+Xrf rf_in rf_source amplitude={rf_oc} frequency={rf_hz}
+Xlo lo_p lo_n lo_source frequency={rf_hz-5e6}
 Xload if_p if_n if_load
 Xdut rf_in lo_p lo_n if_p if_n 0 0 0 0 0 0 0 0 0 cmp bias_ready vdd 0 frontend
 

@@ -18,5 +18,8 @@ let nf = 10*log10(1 + inoise_spectrum^2/source)
 let nf_db = vecmax(nf)
 let nf_center = nf[10]
 print nf_db nf_center
+set wr_singlescale
+set wr_vecnames
+wrdata lna_noise.dat nf
 .endc
 .end

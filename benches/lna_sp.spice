@@ -15,5 +15,8 @@ let s11 = 2*v(xrf.port) - 1
 let s11_mag = db(s11)
 meas ac s11_db max s11_mag
 meas ac s11_center find s11_mag at=2.45e9
+set wr_singlescale
+set wr_vecnames
+wrdata lna_sp.dat s11_mag
 .endc
 .end

@@ -6,11 +6,9 @@ plan and the specification followed, and a third review took the mismatch
 and drawn-core sections before they were built. Every finding that held is
 listed here with its fix and the run that shows the fix holds. Runs are
 benches of ``signoff/promixcal.toml`` unless named otherwise, and since the
-core is drawn every bench simulates its reduced extraction. Findings whose
-part is not built yet name the bench that will cover them, and that bench
-stands in ``signoff/pending``. Figures in the first two tables come from
-CI's sign-off run of 2026-12-20 on the schematic, unless a row names another
-run. Figures in the failing-case column are the reviews' own hand estimates.
+core is drawn every bench simulates its reduced extraction. Every finding
+now has its covering run in CI, and ``signoff/pending`` is empty. Figures in
+the failing-case column are the reviews' own hand estimates.
 
 First review
 ------------
@@ -42,7 +40,9 @@ First review
        flops. bias_ready rises only once the reference has settled and the
        supply is above a trip point (see case 2 of the second review).
      - whole (1 us ramp, en high), startup (both ramps, when bias_ready
-       rises and at what supply); sar_reset once the logic bench exists
+       rises and at what supply); sar_reset (unknown inputs with en high and
+       bias_ready low, logic_reset) and sar_bench (bias_ready late and
+       dropping during a search, logic_bench)
    * - 3
      - Trim cells as single W-scaled devices. Narrow-width effects make the
        major-carry step 1.3 to 2.2 times the mean.
@@ -64,8 +64,10 @@ First review
      - serious
      - Gain set down by a larger Ls with Cex, a step-down secondary and R_L.
        Benches use -50 dBm.
-     - conv at every corner; the compression record at -30 dBm
-       (``make compression``, outside CI); the model's P1dB (pending)
+     - conv at every corner; the model's compression curve checked against
+       the chain at -30 dBm at every corner (model, input_p1db_stretch); the
+       chain from -50 to -10 dBm at tt (``make compression``, outside CI,
+       ``doc/records.md``)
    * - 6
      - A sign-only search keeps a code on one side of zero, so the residual
        reaches a whole step.
@@ -234,3 +236,59 @@ crossings.
 
 The figures in the covering-run column are from CI's sign-off run and the
 crossing sweep of 2026-12-20 named in the README, on the extracted core.
+
+Model, logic and records
+------------------------
+
+The model, the logic's benches and flow, and the longer records were built
+after the third review. The cases below were found while they were built,
+each by the run named, and hold as stated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 30 36
+
+   * - Case
+     - Fix
+     - Covering run
+   * - The model's quad stage came from a short run of the LNA, transformer
+       and core with the tone and the LO running, so the model's gain at
+       -50 dBm repeated a run of the chain and agreed within 0.05 dB by
+       construction.
+     - The quad stage comes from a run of the core alone, driven by an RF
+       current with the LO running
+       (``doc/failures/model-quad-current-drive.md``).
+     - model at every corner (model_agreement, 0.24 to 0.79 dB);
+       model_conversion_gain with the planted winding fault
+   * - A gain that never falls 1 dB within the model's RF levels stopped the
+       model bench, so a fault that drops the gain would crash the bench
+       instead of failing a row.
+     - The compression point is printed at the highest level, the bound that
+       the stretch row can judge, with a note in the bench's log.
+     - the secondary-winding fault, run on a copy at tt (model bench exits 0,
+       model_conversion_gain fails)
+   * - ``rtl/sar.sv`` clears its registers on a falling edge of
+       (en and bias_ready) in simulation, so en held low from time zero
+       with no edge leaves the outputs unknown until the first search. A
+       synthesised flop with an asynchronous clear acts on the level.
+     - None in the RTL. The benches start en unknown and drop it.
+     - sar_reset (logic_reset); whole and startup, where bias_ready starts
+       low
+   * - ``if (!cmp)`` reads an unknown cmp as a kept bit, so an unknown
+       comparator output at the first trial would go unseen in Icarus.
+     - None: the comparator's SR latch gives a known level in the circuit.
+       The reset test releases the search while cmp is unknown and counts
+       unknown outputs.
+     - sar_reset; sar_bench checks the decision read at each edge
+   * - The comparator's fine ramp in model_offset spanned 0.6 mV about the
+       coarse estimate, and seed 71 of the 100-seed record fell outside it,
+       so the die gave no figure.
+     - The fine ramp spans 1.0 mV each side at the same 0.1 mV a decision
+       (``doc/failures/comparator-ramp-window.md``).
+     - model_offset over 30 seeds in CI; ``make mismatch-100``
+       (``doc/records.md``)
+   * - The flow's DRC check read 225 false faults after the final step's
+       parasitic extraction.
+     - The check runs before the extraction
+       (``doc/failures/flow-drc-after-extraction.md``).
+     - sar_flow (logic_route_violations)

@@ -211,14 +211,8 @@ def conv(folder):
     return [("gain_db", tone_gain_db(folder, "conv", "rf_oc"))]
 
 
-def compression(folder):
-    """Gain at -50 dBm, and its drop at -30 dBm."""
-    quiet = tone_gain_db(folder, "conv", "rf_oc")
-    loud = tone_gain_db(folder, "conv_loud", "rf_oc_loud")
-    return [("gain_db", quiet), ("gain_loud_db", loud), ("compression_db", quiet - loud)]
-
-
-def trim(folder):
+def trim_levels(folder):
+    """Output at each code of TRIM_CODES from a trim run."""
     settings, _, time, output = load(folder, "trim")
     levels = {}
     for code in TRIM_CODES:
@@ -227,7 +221,11 @@ def trim(folder):
             raise MeasureError(f"no window for code {code}")
         start = settings[key]
         levels[code] = window_mean(time, output, start, start + settings["average"])
-    return list(trim_figures(levels).items())
+    return levels
+
+
+def trim(folder):
+    return list(trim_figures(trim_levels(folder)).items())
 
 
 def core_trim(folder):
@@ -270,7 +268,7 @@ def whole(folder):
             ("done_us", done * 1e6)]
 
 
-BENCHES = {"conv": conv, "compression": compression, "trim": trim, "core_trim": core_trim, "cal": cal, "whole": whole}
+BENCHES = {"conv": conv, "trim": trim, "core_trim": core_trim, "cal": cal, "whole": whole}
 
 
 def main(argv=None):

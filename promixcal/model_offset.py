@@ -22,7 +22,7 @@ LO_PROBE_RUN = 60e-9           # the second LO run, for the DAC's slope with the
 LO_WINDOW = 49 / LO_HZ
 # comparator ramps: a coarse pass finds the threshold, a fine one resolves it
 COARSE = (4e-3, 8)             # span each side, clock periods each way: 1 mV a decision
-FINE = (0.6e-3, 12)            # 0.1 mV a decision, past the coarse pass's half step
+FINE = (1.0e-3, 20)            # 0.1 mV a decision, twice the coarse pass's half step each side
 CLOCK = 50e-9
 # The trapezoidal rule turns a fast growing mode over when a step is longer than
 # twice its time constant. At 5 ns the latch's regeneration was at times resolved

@@ -1,4 +1,5 @@
 import argparse
+import json
 import os
 import sys
 
@@ -8,7 +9,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from promixcal.measure import MeasureError, column, crossing, load, window_averages
+from promixcal.measure import MeasureError, Transfer, column, crossing, load, read_table, trim_levels, window_averages
+from promixcal.records import compression_points, dies, swept
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 
@@ -42,31 +44,110 @@ def calibration(spec, target):
     plt.close(figure)
 
 
-# TRIM
+# TRIM TRANSFER
 
-def trim(spec, target):
-    figure, axis = plt.subplots(figsize=(8, 3.5))
+def trim(root, target):
+    figure, axis = plt.subplots(figsize=(6, 3.5))
+    codes = np.arange(-64, 64)
     for corner in CORNERS:
-        _, _, time, output = load(os.path.join(spec, "trim", corner), "trim")
-        x, y = smoothed(time, output)
-        axis.plot(x * 1e6, y * 1e3, label=corner, linewidth=1)
-    axis.set_xlabel("time (us); codes 0, 1, 2, 4, 8, 16, 32, 63, -1, -64 in 100 ns slots from 0.3 us")
+        levels = trim_levels(os.path.join(root, "trim", "spec", "trim", corner))
+        dac = Transfer(levels)
+        axis.plot(codes, [dac.predicted(code) * 1e3 for code in codes], label=corner, linewidth=1)
+        measured = sorted(levels)
+        axis.plot(measured, [levels[code] * 1e3 for code in measured], "k.", markersize=3)
+    axis.set_xlabel("trim code")
     axis.set_ylabel("IF output (mV)")
+    axis.set_title("trim transfer, LO running: lines from the bit weights, dots measured", fontsize=9)
     axis.legend(fontsize=8)
     figure.tight_layout()
     figure.savefig(target, dpi=80)
     plt.close(figure)
 
 
+# BAND
+
+def band(root, target):
+    figure, axes = plt.subplots(1, 3, figsize=(10, 3.2))
+    runs = swept(os.path.join(root, "band", "spec"), "conv", "rf_hz")
+    for corner in CORNERS:
+        points = sorted((frequency, values["gain_db"]) for (name, frequency), values in runs.items()
+                        if name == corner and "gain_db" in values)
+        if not points:
+            raise MeasureError(f"no band run at {corner}")
+        axes[0].plot([f / 1e9 for f, _ in points], [g for _, g in points], "o-", label=corner, markersize=3)
+        for axis, bench, name in ((axes[1], "lna_noise", "nf"), (axes[2], "lna_sp", "s11_mag")):
+            table = read_table(os.path.join(root, bench, "spec", bench, corner, f"{bench}.dat"))
+            axis.plot(column(table, "frequency") / 1e9, column(table, name), label=corner, linewidth=1)
+    axes[0].axhline(14, color="0.5", linestyle="--", linewidth=1)
+    axes[1].axhline(5, color="0.5", linestyle="--", linewidth=1)
+    axes[2].axhline(-8, color="0.5", linestyle="--", linewidth=1)
+    for axis, label in zip(axes, ("conversion gain, -50 dBm (dB)", "LNA noise figure (dB)", "S11 (dB)")):
+        axis.set_xlabel("RF (GHz)")
+        axis.set_ylabel(label)
+    axes[0].legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(target, dpi=80)
+    plt.close(figure)
+
+
+# COMPRESSION
+
+def compression(root, target):
+    path = os.path.join(root, "model", "spec", "model", "tt", "model.json")
+    try:
+        with open(path) as handle:
+            record = json.load(handle)
+        curve = np.array(record["curve"], dtype=float)
+    except (OSError, KeyError, TypeError, ValueError) as error:
+        raise MeasureError(f"{path}: {error}") from None
+    if curve.ndim != 2 or curve.shape[1] != 2 or len(curve) < 2:
+        raise MeasureError(f"{path}: no compression curve")
+    points = compression_points(os.path.join(root, "compression", "spec"))
+    figure, axis = plt.subplots(figsize=(6, 3.5))
+    axis.plot(curve[:, 0], curve[:, 1], label="model", linewidth=1.5)
+    axis.plot([level for level, _ in points], [gain for _, gain in points], "ko", markersize=4,
+              label="chain on transistors")
+    axis.axvline(-30, color="0.5", linestyle="--", linewidth=1)
+    axis.set_xlabel("RF input (dBm)")
+    axis.set_ylabel("conversion gain at tt (dB)")
+    axis.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(target, dpi=80)
+    plt.close(figure)
+
+
+# OFFSETS OVER THE DIES
+
+def offsets(root, target):
+    found = dies(os.path.join(root, "mismatch", "spec"))
+    numbers = sorted(found)
+    figure, axes = plt.subplots(2, 1, figsize=(8, 4.5), sharex=True)
+    axes[0].bar(numbers, [found[n]["offset_pre_mv"] for n in numbers], color="0.4")
+    axes[0].set_ylabel("before trim (mV)")
+    axes[1].bar(numbers, [found[n]["offset_mv"] for n in numbers], color="C0")
+    axes[1].axhline(6, color="0.5", linestyle="--", linewidth=1)
+    axes[1].set_ylabel("after trim (mV)")
+    axes[1].set_xlabel("mismatch seed (model_offset at tt)")
+    figure.tight_layout()
+    figure.savefig(target, dpi=80)
+    plt.close(figure)
+
+
+PLOTS = ("calibration", "trim", "band", "compression", "offsets")
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Plot the calibration and trim runs of a sign-off run.")
-    parser.add_argument("--spec", default="build/signoff/promixcal/spec")
+    parser = argparse.ArgumentParser(description="The datasheet's curves, from a sign-off run and the longer records.")
+    parser.add_argument("plots", nargs="*", choices=PLOTS, default=list(PLOTS))
+    parser.add_argument("--spec", default="build/signoff/promixcal/spec", help="a sign-off run's spec folder")
+    parser.add_argument("--records", default="build/records")
     parser.add_argument("--out", default="doc")
     arguments = parser.parse_args(argv)
     os.makedirs(arguments.out, exist_ok=True)
     try:
-        calibration(arguments.spec, os.path.join(arguments.out, "calibration.png"))
-        trim(arguments.spec, os.path.join(arguments.out, "trim.png"))
+        for name in arguments.plots:
+            source = arguments.spec if name == "calibration" else arguments.records
+            globals()[name](source, os.path.join(arguments.out, f"{name}.png"))
     except MeasureError as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1

@@ -149,17 +149,12 @@ def write_table(path, names, columns):
 
 def test_conv_end_to_end(tmp_path):
     time = uneven_time(600e-9, 60000)
-    for name, gain, source in (("conv.dat", 22, 2e-3), ("conv_loud.dat", 21.2, 20e-3)):
-        amplitude = 10 ** (gain / 20) * source / 2
-        write_table(tmp_path / name, ["time", "v(if_p)", "v(if_n)"],
-                    [time, 1.2 + amplitude / 2 * np.sin(2 * math.pi * 5e6 * time),
-                     1.2 - amplitude / 2 * np.sin(2 * math.pi * 5e6 * time)])
-    (tmp_path / "conv.txt").write_text("rf_oc 0.002\nif_hz 5e6\nstart 200e-9\nperiods 2\nrf_oc_loud 0.02\n")
+    amplitude = 10 ** (22 / 20) * 2e-3 / 2
+    write_table(tmp_path / "conv.dat", ["time", "v(if_p)", "v(if_n)"],
+                [time, 1.2 + amplitude / 2 * np.sin(2 * math.pi * 5e6 * time),
+                 1.2 - amplitude / 2 * np.sin(2 * math.pi * 5e6 * time)])
+    (tmp_path / "conv.txt").write_text("rf_oc 0.002\nif_hz 5e6\nstart 200e-9\nperiods 2\n")
     assert dict(measure.conv(str(tmp_path)))["gain_db"] == pytest.approx(22, abs=0.05)
-    figures = dict(measure.compression(str(tmp_path)))
-    assert figures["gain_db"] == pytest.approx(22, abs=0.05)
-    assert figures["gain_loud_db"] == pytest.approx(21.2, abs=0.05)
-    assert figures["compression_db"] == pytest.approx(0.8, abs=0.05)
 
 
 def test_cal_end_to_end(tmp_path):
@@ -184,7 +179,7 @@ def test_garbled_table_fails(tmp_path):
 
 
 def test_missing_files_fail(tmp_path):
-    for bench in ("conv", "compression", "trim", "core_trim", "cal", "whole"):
+    for bench in ("conv", "trim", "core_trim", "cal", "whole"):
         with pytest.raises(MeasureError):
             measure.BENCHES[bench](str(tmp_path))
 

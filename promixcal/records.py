@@ -1,0 +1,168 @@
+"""Tables of the longer records: gain over the band, the chain's compression, 100 mismatch dies."""
+import glob
+import math
+import os
+import re
+import statistics
+
+from promixcal.measure import MeasureError
+from promixcal.runs import figures, print_table, run_date
+
+CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
+OFFSET_LIMIT_MV = 6.0
+
+
+def swept(spec, bench, parameter):
+    """{(corner, value): figures} of a bench run with --at parameter=..."""
+    found = {}
+    pattern = re.compile(rf"^(.+)_{parameter}_([-+0-9.eE]+)$")
+    for folder in sorted(glob.glob(os.path.join(spec, bench, "*"))):
+        match = pattern.match(os.path.basename(folder))
+        if not match or not os.path.isdir(folder):
+            continue
+        found[(match.group(1), float(match.group(2)))] = figures(folder)
+    if not found:
+        raise MeasureError(f"no {bench} runs swept over {parameter} under {spec}")
+    return found
+
+
+def figure(values, name, where):
+    if name not in values:
+        raise MeasureError(f"{where}: no {name}")
+    return values[name]
+
+
+# COMPRESSION
+
+def available_dbm(open_circuit_peak):
+    """Power that a 50 ohm source of this open-circuit peak gives a matched load."""
+    if open_circuit_peak <= 0:
+        raise MeasureError(f"source amplitude {open_circuit_peak} is not positive")
+    return 10 * math.log10((open_circuit_peak / 2) ** 2 / (2 * 50) / 1e-3)
+
+
+def input_p1db(levels_dbm, gains_db):
+    """Input power at which the gain has fallen 1 dB below that of the lowest level.
+
+    Linear between the points on either side, None when the highest level
+    has not reached it.
+    """
+    if len(levels_dbm) != len(gains_db) or len(levels_dbm) < 2:
+        raise MeasureError("a compression curve needs two or more levels, each with its gain")
+    points = sorted(zip(levels_dbm, gains_db))
+    reference = points[0][1]
+    for (low, low_gain), (high, high_gain) in zip(points, points[1:]):
+        if reference - high_gain >= 1:
+            drop_low, drop_high = reference - low_gain, reference - high_gain
+            return low + (high - low) * (1 - drop_low) / (drop_high - drop_low)
+    return None
+
+
+def compression_points(spec):
+    runs = swept(spec, "conv", "rf_oc")
+    points = sorted((available_dbm(level), figure(values, "gain_db", f"conv at {level}"))
+                    for (corner, level), values in runs.items() if corner == "tt")
+    if not points:
+        raise MeasureError("no compression run at tt")
+    return points
+
+
+# MISMATCH
+
+def dies(spec):
+    found = {}
+    for folder in glob.glob(os.path.join(spec, "model_offset", "tt_sample_*")):
+        number = int(re.search(r"_sample_(\d+)$", folder).group(1))
+        values = figures(folder)
+        for name in ("offset_pre_mv", "offset_mv", "comparator_offset_mv", "range_margin_mv", "step_mv", "code"):
+            figure(values, name, f"model_offset sample {number}")
+        found[number] = values
+    if not found:
+        raise MeasureError(f"no model_offset samples under {spec}")
+    return found
+
+
+def mismatch_summary(found):
+    offsets = {number: values["offset_mv"] for number, values in found.items()}
+    worst = max(offsets, key=offsets.get)
+    comparator = [values["comparator_offset_mv"] for values in found.values()]
+    return {
+        "dies": len(found),
+        "worst_offset_mv": offsets[worst],
+        "worst_die": worst,
+        "mean_offset_mv": statistics.fmean(offsets.values()),
+        "over_limit": sum(1 for value in offsets.values() if value > OFFSET_LIMIT_MV),
+        "pre_low_mv": min(values["offset_pre_mv"] for values in found.values()),
+        "pre_high_mv": max(values["offset_pre_mv"] for values in found.values()),
+        "pre_sigma_mv": statistics.pstdev(values["offset_pre_mv"] for values in found.values()),
+        "comparator_sigma_mv": statistics.pstdev(comparator) if len(comparator) > 1 else float("nan"),
+        "least_margin_mv": min(values["range_margin_mv"] for values in found.values()),
+        "step_low_mv": min(values["step_mv"] for values in found.values()),
+        "step_high_mv": max(values["step_mv"] for values in found.values()),
+    }
+
+
+# TABLE
+
+def table(root):
+    lines = ["# Longer records", ""]
+
+    band_spec = os.path.join(root, "band", "spec")
+    band = swept(band_spec, "conv", "rf_hz")
+    frequencies = sorted({frequency for _, frequency in band})
+    lines += [f"Gain over the band: `make band`, run {run_date(band_spec)}, extracted core, -50 dBm,",
+              "LO 5 MHz below RF, trim at code 0. Conversion gain in dB.", "",
+              "| corner | " + " | ".join(f"{frequency / 1e9:.3f} GHz" for frequency in frequencies) + " |",
+              "|---|" + "---|" * len(frequencies)]
+    for corner in CORNERS:
+        cells = [f"{figure(band[(corner, frequency)], 'gain_db', f'conv {corner} {frequency}'):.2f}"
+                 if (corner, frequency) in band else "not run" for frequency in frequencies]
+        lines.append(f"| {corner} | " + " | ".join(cells) + " |")
+    lines.append("")
+
+    lines += ["S11 and the noise figure over 2.40 to 2.50 GHz: lna_sp and lna_noise in the same target.", "",
+              "| worst in band | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
+    for bench, name, label in (("lna_sp", "s11_db", "S11 (dB)"), ("lna_noise", "nf_db", "noise figure (dB)")):
+        cells = []
+        for corner in CORNERS:
+            folder = os.path.join(root, bench, "spec", bench, corner)
+            cells.append(f"{figure(figures(folder), name, f'{bench} {corner}'):.2f}"
+                         if os.path.isdir(folder) else "not run")
+        lines.append(f"| {label} | " + " | ".join(cells) + " |")
+    lines.append("")
+
+    compression_spec = os.path.join(root, "compression", "spec")
+    points = compression_points(compression_spec)
+    p1db = input_p1db([level for level, _ in points], [gain for _, gain in points])
+    lines += [f"Compression of the chain at tt: `make compression`, run {run_date(compression_spec)},",
+              "extracted core, trim at code 0.", "",
+              "| input (dBm) | " + " | ".join(f"{level:.1f}" for level, _ in points) + " |",
+              "|---|" + "---|" * len(points),
+              "| gain (dB) | " + " | ".join(f"{gain:.2f}" for _, gain in points) + " |", "",
+              (f"The gain falls 1 dB below its -50 dBm value at {p1db:.1f} dBm (linear between points)."
+               if p1db is not None else
+               f"The gain has not fallen 1 dB by {points[-1][0]:.1f} dBm, the highest level run."), ""]
+
+    mismatch_spec = os.path.join(root, "mismatch", "spec")
+    summary = mismatch_summary(dies(mismatch_spec))
+    lines += [f"Offset after trim over {summary['dies']} mismatch dies: `make mismatch-100`,",
+              f"run {run_date(mismatch_spec)}, model_offset at tt, extracted core.", "",
+              "| figure | value |", "|---|---|",
+              f"| offset after trim, worst (mV) | {summary['worst_offset_mv']:.2f} (die {summary['worst_die']}) |",
+              f"| offset after trim, mean (mV) | {summary['mean_offset_mv']:.2f} |",
+              f"| dies over the specification's 6 mV | {summary['over_limit']} |",
+              f"| offset before trim (mV) | {summary['pre_low_mv']:.1f} to {summary['pre_high_mv']:.1f}, "
+              f"sigma {summary['pre_sigma_mv']:.1f} |",
+              f"| comparator offset, sigma (mV) | {summary['comparator_sigma_mv']:.2f} |",
+              f"| trim step with the LO running (mV) | {summary['step_low_mv']:.2f} to {summary['step_high_mv']:.2f} |",
+              f"| range left beyond the offset before trim, least (mV) | {summary['least_margin_mv']:.1f} |", ""]
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    return print_table("records", "Tables of the longer records (make band, compression, mismatch-100).",
+                       "build/records", table, argv)
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

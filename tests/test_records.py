@@ -1,0 +1,97 @@
+import os
+
+import pytest
+
+from promixcal.measure import MeasureError
+from promixcal.records import available_dbm, dies, input_p1db, mismatch_summary, swept
+
+
+def write(folder, text, name="command.log"):
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, name), "w") as handle:
+        handle.write(text)
+
+
+def die(offset_mv, pre_mv=-10.0, comparator_mv=0.2):
+    return (f"offset_pre_mv = {pre_mv}\noffset_mv = {offset_mv}\ncomparator_offset_mv = {comparator_mv}\n"
+            "range_margin_mv = 100\nstep_mv = 2.0\ncode = 5\n")
+
+
+# AVAILABLE POWER
+
+def test_minus_50_dbm_is_2_mv_open_circuit():
+    assert available_dbm(2e-3) == pytest.approx(-50.0, abs=1e-9)
+
+
+def test_twice_the_amplitude_is_6_db_more():
+    assert available_dbm(4e-3) - available_dbm(2e-3) == pytest.approx(6.0206, abs=1e-3)
+
+
+def test_no_amplitude_fails():
+    with pytest.raises(MeasureError):
+        available_dbm(0)
+
+
+# COMPRESSION POINT
+
+def test_one_db_point_between_levels():
+    assert input_p1db([-50, -40, -30, -20], [25.0, 24.9, 24.5, 23.0]) == pytest.approx(-26.667, abs=1e-3)
+
+
+def test_levels_in_any_order():
+    assert input_p1db([-20, -30, -50, -40], [23.0, 24.5, 25.0, 24.9]) == pytest.approx(-26.667, abs=1e-3)
+
+
+def test_curve_that_never_drops_1_db():
+    assert input_p1db([-50, -30], [25.0, 24.2]) is None
+
+
+def test_curve_with_one_point_fails():
+    with pytest.raises(MeasureError):
+        input_p1db([-50], [25.0])
+
+
+# SWEPT RUNS
+
+def test_swept_folders_by_corner_and_value(tmp_path):
+    write(tmp_path / "conv" / "ss_hot_rf_hz_2400000000.0", "gain_db = 26.1\n", "post.log")
+    write(tmp_path / "conv" / "tt_rf_hz_2450000000.0", "gain_db = 25.3\n", "post.log")
+    runs = swept(str(tmp_path), "conv", "rf_hz")
+    assert runs[("ss_hot", 2.4e9)]["gain_db"] == 26.1
+    assert runs[("tt", 2.45e9)]["gain_db"] == 25.3
+
+
+def test_no_swept_runs_fails(tmp_path):
+    os.makedirs(tmp_path / "conv" / "tt")
+    with pytest.raises(MeasureError):
+        swept(str(tmp_path), "conv", "rf_hz")
+
+
+# MISMATCH DIES
+
+def test_worst_die_in_either_order(tmp_path):
+    for order, (first, second) in enumerate(((1.0, 4.5), (4.5, 1.0))):
+        root = tmp_path / str(order)
+        write(root / "model_offset" / "tt_sample_1", die(first))
+        write(root / "model_offset" / "tt_sample_2", die(second))
+        summary = mismatch_summary(dies(str(root)))
+        assert summary["worst_offset_mv"] == 4.5
+        assert summary["worst_die"] == (2 if order == 0 else 1)
+
+
+def test_dies_over_the_limit_are_counted(tmp_path):
+    write(tmp_path / "model_offset" / "tt_sample_1", die(6.5))
+    write(tmp_path / "model_offset" / "tt_sample_2", die(0.5))
+    assert mismatch_summary(dies(str(tmp_path)))["over_limit"] == 1
+
+
+def test_die_without_its_offset_fails(tmp_path):
+    write(tmp_path / "model_offset" / "tt_sample_1", die(1.0).replace("offset_mv = 1.0\n", ""))
+    with pytest.raises(MeasureError):
+        dies(str(tmp_path))
+
+
+def test_garbled_offset_fails(tmp_path):
+    write(tmp_path / "model_offset" / "tt_sample_1", die(1.0).replace("offset_mv = 1.0", "offset_mv = one"))
+    with pytest.raises(MeasureError):
+        dies(str(tmp_path))
