@@ -271,6 +271,17 @@ def whole(folder):
 BENCHES = {"conv": conv, "trim": trim, "core_trim": core_trim, "cal": cal, "whole": whole}
 
 
+def print_figures(bench, figures):
+    """Every figure as 'name = number', or exit status 1 at the first that is not finite."""
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            print(f"{bench}: {name} is not finite", file=sys.stderr)
+            return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Print a bench's figures from its run folder.")
     parser.add_argument("bench", choices=sorted(BENCHES))

@@ -14,7 +14,7 @@ import sys
 
 import numpy as np
 
-from promixcal.measure import MeasureError, gain_db, tone_amplitude
+from promixcal.measure import MeasureError, gain_db, print_figures, tone_amplitude
 from promixcal.model import (BOLTZMANN, IF_HZ, IMAGE_HZ, LO_HZ, REFERENCE_K, RF_HZ, SOURCE_OHM, Chain, ModelError,
                              Uncompressed, commutation_factor, compression_curve, input_p1db, matched_input,
                              noise_figure_db, phasor)
@@ -338,12 +338,7 @@ def main(argv=None):
     except (KeyError, OSError, SpiceError, MeasureError, ModelError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            print(f"model: {name} is not finite", file=sys.stderr)
-            return 1
-        print(f"{name} = {value:.6g}")
-    return 0
+    return print_figures("model", figures)
 
 
 if __name__ == "__main__":

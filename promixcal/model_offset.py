@@ -4,13 +4,12 @@ One ngspice session holds one netlist, so every step below sees the same
 mismatch draw. The search asks for the output at each code that it tries.
 """
 import argparse
-import math
 import os
 import sys
 
 import numpy as np
 
-from promixcal.measure import TRIM_CODES, MeasureError, Transfer, code_bits, window_mean
+from promixcal.measure import TRIM_CODES, MeasureError, Transfer, code_bits, print_figures, window_mean
 from promixcal.model import ModelError, running as with_lo, search
 from promixcal.spice import Session, SpiceError
 
@@ -184,12 +183,7 @@ def main(argv=None):
     except (KeyError, ValueError, SpiceError, MeasureError, ModelError) as error:
         print(f"model_offset: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            print(f"model_offset: {name} is not finite", file=sys.stderr)
-            return 1
-        print(f"{name} = {value:.6g}")
-    return 0
+    return print_figures("model_offset", figures)
 
 
 if __name__ == "__main__":

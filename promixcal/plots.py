@@ -119,7 +119,7 @@ def compression(root, target):
 # OFFSETS OVER THE DIES
 
 def offsets(root, target):
-    found = dies(os.path.join(root, "mismatch", "spec"))
+    found, _ = dies(os.path.join(root, "mismatch", "spec"))
     numbers = sorted(found)
     figure, axes = plt.subplots(2, 1, figsize=(8, 4.5), sharex=True)
     axes[0].bar(numbers, [found[n]["offset_pre_mv"] for n in numbers], color="0.4")

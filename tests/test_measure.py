@@ -211,3 +211,14 @@ def test_whole_fails_when_the_search_ends_after_the_tone(tmp_path):
     write_whole(tmp_path, done=3.7e-6)
     with pytest.raises(MeasureError):
         measure.whole(str(tmp_path))
+
+
+def test_figures_print_as_name_and_number(capsys):
+    assert measure.print_figures("conv", {"gain_db": 25.2589, "code": -9}) == 0
+    assert capsys.readouterr().out == "gain_db = 25.2589\ncode = -9\n"
+
+
+def test_figure_not_finite_prints_nothing_and_fails(capsys):
+    assert measure.print_figures("conv", {"gain_db": 25.0, "offset_mv": float("nan")}) == 1
+    printed = capsys.readouterr()
+    assert printed.out == "" and "offset_mv" in printed.err

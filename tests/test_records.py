@@ -74,7 +74,7 @@ def test_worst_die_in_either_order(tmp_path):
         root = tmp_path / str(order)
         write(root / "model_offset" / "tt_sample_1", die(first))
         write(root / "model_offset" / "tt_sample_2", die(second))
-        summary = mismatch_summary(dies(str(root)))
+        summary = mismatch_summary(dies(str(root))[0])
         assert summary["worst_offset_mv"] == 4.5
         assert summary["worst_die"] == (2 if order == 0 else 1)
 
@@ -82,16 +82,24 @@ def test_worst_die_in_either_order(tmp_path):
 def test_dies_over_the_limit_are_counted(tmp_path):
     write(tmp_path / "model_offset" / "tt_sample_1", die(6.5))
     write(tmp_path / "model_offset" / "tt_sample_2", die(0.5))
-    assert mismatch_summary(dies(str(tmp_path)))["over_limit"] == 1
+    assert mismatch_summary(dies(str(tmp_path))[0])["over_limit"] == 1
 
 
-def test_die_without_its_offset_fails(tmp_path):
-    write(tmp_path / "model_offset" / "tt_sample_1", die(1.0).replace("offset_mv = 1.0\n", ""))
-    with pytest.raises(MeasureError):
-        dies(str(tmp_path))
+def test_die_without_its_offset_is_listed_as_failed(tmp_path):
+    write(tmp_path / "model_offset" / "tt_sample_1", die(1.0).replace("offset_mv = 1.0\n", "") + "model_offset: no flip\n")
+    write(tmp_path / "model_offset" / "tt_sample_2", die(2.0))
+    found, failed = dies(str(tmp_path))
+    assert list(found) == [2]
+    assert failed == {1: "model_offset: no flip"}
 
 
-def test_garbled_offset_fails(tmp_path):
+def test_garbled_offset_is_listed_as_failed(tmp_path):
     write(tmp_path / "model_offset" / "tt_sample_1", die(1.0).replace("offset_mv = 1.0", "offset_mv = one"))
+    write(tmp_path / "model_offset" / "tt_sample_2", die(2.0))
+    assert 1 in dies(str(tmp_path))[1]
+
+
+def test_no_die_with_its_figures_fails(tmp_path):
+    write(tmp_path / "model_offset" / "tt_sample_1", "model_offset: no flip\n")
     with pytest.raises(MeasureError):
         dies(str(tmp_path))

@@ -59,8 +59,59 @@ mismatch. The calibration benches therefore plant an offset of about 50 mV
 of either sign with unequal kit resistors at the IF outputs, and the search
 removes it to the figures above. The last row is `signoff/core.toml`'s,
 with the core's DRC, LVS and its two planted faults (see The drawn core).
-The input compression point (a stretch row) and the model's agreement come
-with the model's gain part (see Open items).
+
+### Model
+
+`promixcal/model.py` is the behavioural model: one function a stage, the
+LNA's transconductance into the primary at a matched input, the
+transformer's transfer into the quad, the quad's commutation, its loads, the
+IF amplifier into its load, compression and noise. The model bench
+(`promixcal/model_bench.py`, one ngspice session a corner) takes the LNA and
+transformer figures and the RF compression from runs with the quad held in
+each LO state, the commutation factor, the loads and the IF gain from a run
+of the core alone driven by an RF current with the LO running, and the IF
+amplifier's static curve from a slow sweep. It then runs the chain as conv
+does at -50 and -30 dBm to compare.
+
+| figure | limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| conversion gain, model (dB) | at least 14 (project) | 25.68 | 27.23 | 26.74 | 26.10 |
+| model minus chain, -50 dBm (dB) | at most 1 | 0.42 | 0.55 | 0.24 | 0.79 |
+| input 1 dB compression, model (dBm) | at least -30 (stretch) | -19.4 | -18.6 | -22.4 | -22.2 |
+| LNA transconductance (mS) | | 199.0 | 221.5 | 217.6 | 196.6 |
+| transformer transfer, quad current over primary current | | 0.0748 | 0.0676 | 0.0692 | 0.0915 |
+| commutation factor (2/pi = 0.637 for a square wave) | | 0.602 | 0.601 | 0.607 | 0.610 |
+| load of the mix nodes at 5 MHz (ohm) | | 1362 | 1575 | 1501 | 1149 |
+| IF amplifier gain into its load | | 1.573 | 1.623 | 1.586 | 1.601 |
+
+The model lies above the chain at every corner, because the core alone
+misses what the secondary does while the switches change over
+(`doc/failures/model-quad-current-drive.md`). Its noise figure of the whole
+chain, @NF_RANGE@ dB single sideband, is an estimate from .noise with the
+quad held in each LO state, since ngspice has no periodic noise analysis; at
+tt it is set mostly by the held switches' 1/f noise at 5 MHz, which
+commutating switches pass only about half the time, and the noise that the
+switches add as they change over is missing from it. An own row holds the
+model's gain to the specification's conversion-gain limit, so that a block
+fault which moves the model's stages fails a row of the model (see Planted
+faults).
+
+### Logic
+
+| bench | does | figures |
+|---|---|---|
+| sar_bench | `benches/sar_bench.sv` in Icarus: the search around a behavioural offset, DAC and comparator, 389 cases (offsets over the range and beyond, unequal and non-monotonic bit weights, comparator offset and seeded noise, en and bias_ready dropping at every edge, bias_ready late), every code kept at least once, the sequence checked at every edge | failures 0, cases 389 |
+| sar_reset | `benches/sar_reset.sv`: en high, bias_ready low and every input unknown at first, then searches, a bias_ready drop and a second enable, outputs sampled every 7 ns from 1 ns after the reset acts | unknown outputs 0 over 1253 checks |
+| sar_flow | `rtl/sar.sv` through the kit's stock OpenROAD flow on sky130hd (`flow/`, `promixcal/sar_flow.py`), 50 ns clock, slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries, 5 % derate, timed routed with its parasitics | setup slack 2.34 ns (slow), hold slack 0.098 ns (fast), 0 routing and antenna violations, 53.3 uW at 20 MHz (fast library) |
+
+### Planted faults
+
+| fault | where | caught by |
+|---|---|---|
+| `tests/faults/dac_mix_via.patch` | layout: a missing via in the DAC array | LVS of `signoff/core.toml` |
+| `tests/faults/trim_cell_count.patch` | circuit: a wrong cell count in the trim DAC's schematic | LVS of `signoff/core.toml` |
+| `tests/faults/secondary_winding.patch` | circuit: one half of the transformer's secondary wound the other way | model_conversion_gain, the model's own gain |
+| `tests/faults/sar_sign_bit.patch` | logic: the trim's sign bit not inverted | logic_bench |
 
 ### Mismatch
 
@@ -252,36 +303,42 @@ matplotlib (`requirements-plots.txt`).
 | `rtl/sar.sv` | the search logic |
 | `layout/` | the drawn core, one klayout.db script a block, and `picture.py` for its PNG |
 | `benches/` | plain ngspice decks, one a bench, and `fixtures.spice` (sources and load) |
-| `promixcal/` | `measure.py` (Fourier at 5 MHz, settling, trim steps), `reduce.py` (the extraction's reduction), `model.py` (the offset part of the model and the search), `model_offset.py` (its command bench), `spice.py` (ngspice sessions), and the records' tables `crossings.py` and `compare_codes.py` |
+| `flow/` | the logic's configuration and constraints for the kit's OpenROAD flow |
+| `promixcal/` | `measure.py` (Fourier at 5 MHz, settling, trim steps), `reduce.py` (the extraction's reduction), `model.py` (the behavioural model: gain, compression, noise, offset and the search), `model_bench.py` and `model_offset.py` (its command benches), `sar_flow.py` (the flow's run and reports), `spice.py` (ngspice sessions), the records' tables `crossings.py`, `compare_codes.py` and `records.py`, and `plots.py` |
 | `signoff/` | the configurations (`core.toml`, `promixcal.toml`, `crossings.toml`), the locked limits and the pending list |
-| `tests/` | tests of the Python code, their small netlists in `tests/cases/`, and planted faults in `tests/faults/` |
-| `doc/` | design review, the crossings table, the kept-code comparison, the notes on design failures, plots |
+| `tests/` | tests of the Python code, their small inputs in `tests/cases/`, and planted faults in `tests/faults/` |
+| `doc/` | the datasheet, design review, the tables of the longer records, the notes on design failures, plots |
 
 Outside CI, `make crossings` reruns the crossed corners into
-`doc/crossings.md`, `make mismatch-codes` the kept-code comparison into
-`doc/mismatch_codes.md`, and `make compression` the gain at -50 and -30 dBm
-at the four corners.
+`doc/crossings.md` and `make mismatch-codes` the kept-code comparison into
+`doc/mismatch_codes.md`. `make records` runs `make band` (gain over 2.40 to
+2.50 GHz at every corner, with S11 and the noise figure), `make compression`
+(the chain from -50 to -10 dBm at tt, with the model beside it), `make
+transfer` (trim at every corner) and `make mismatch-100` (model_offset over
+100 seeds), and tables them in `doc/records.md`.
 
 ## Open items
 
-Everything not yet built or met stands in `signoff/pending`, with its reason:
-the model's gain, compression and noise parts with model_agreement, the
-logic's bench, reset test and OpenROAD flow (six rows), their two planted
-faults and the datasheet. Beyond the specification's rows, the drawn core is
-61 % over the plan's 0.03 mm2 area budget. The blocks' own boxes add up to
-30,100 um2 (trim DAC array 10,900, quad with R_L, C_LO and C_F 7,600,
-comparator 4,900, IF amplifier 4,300, tail 2,400, read from the GDS) and the
-two kickback capacitors to about 1,900 more, so closer placement alone
-cannot meet the budget; the DAC array's size follows from its W 1 L 12
-unit, chosen for matching. The LNA, transformer and bias are not drawn.
+`signoff/pending` is empty: every row of the specification is built and
+met, and all four planted faults are caught. Beyond the specification's
+rows, the drawn core is 61 % over the plan's 0.03 mm2 area budget. The
+blocks' own boxes add up to 30,100 um2 (trim DAC array 10,900, quad with
+R_L, C_LO and C_F 7,600, comparator 4,900, IF amplifier 4,300, tail 2,400,
+read from the GDS) and the two kickback capacitors to about 1,900 more, so
+closer placement alone cannot meet the budget; the DAC array's size follows
+from its W 1 L 12 unit, chosen for matching. The LNA, transformer and bias
+are not drawn. The model's agreement is 0.79 dB at ff_cold against the
+specification's 1 dB, the least margin of any binding row.
 
-## Plots
+## Datasheet and plots
 
-`doc/calibration.png` shows the differential IF output of cal and cal_neg at
-the four corners from en, and `doc/trim.png` the trim bench's code sequence.
-Both are generated by `promixcal/plots.py` (`make plots`) from the run folders
-of the `make signoff` in a scratch clone on 2026-12-20 named under Results,
-whose figures equal CI's (extracted core).
+`doc/datasheet.md` is the IP's datasheet. Its curves are made by
+`promixcal/plots.py` (`make plots`, which needs matplotlib): `doc/band.png`
+(gain, noise figure and S11 over the band), `doc/compression.png` (the
+model's curve with the chain's points), `doc/trim.png` (the trim transfer)
+and `doc/offsets.png` (offsets over 100 dies) from the records of
+2026-12-20 in `doc/records.md`, and `doc/calibration.png` (cal and cal_neg
+at the four corners) from a sign-off run's folders.
 `doc/core_layout.png` is drawn from the GDS by `layout/picture.py`.
 
 ![calibration](doc/calibration.png)
