@@ -23,7 +23,9 @@ from promixcal.spice import Session, SpiceError
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 QUIET_DBM = -50.0
 LOUD_DBM = -30.0
-CURVE_DBM = range(-50, -9)
+# The IF amplifier's swept curve ends near 0.84 V across the mix nodes at ss_hot,
+# which the model's mix voltage passes before -10 dBm, so its curve stops at -20.
+CURVE_DBM = range(-50, -19)
 RF_LEVELS_DBM = (-50, -30, -25, -20, -17, -14, -10)
 LO_AMPLITUDE = 0.503
 

@@ -77,7 +77,7 @@ does at -50 and -30 dBm to compare.
 |---|---|---|---|---|---|
 | conversion gain, model (dB) | at least 14 (project) | 25.68 | 27.23 | 26.74 | 26.10 |
 | model minus chain, -50 dBm (dB) | at most 1 | 0.42 | 0.55 | 0.24 | 0.79 |
-| input 1 dB compression, model (dBm) | at least -30 (stretch) | -19.4 | -18.6 | -22.4 | -22.2 |
+| input 1 dB compression, model (dBm) | at least -30 (stretch) | -19.4 | -18.8 | -22.5 | -22.4 |
 | LNA transconductance (mS) | | 199.0 | 221.5 | 217.6 | 196.6 |
 | transformer transfer, quad current over primary current | | 0.0748 | 0.0676 | 0.0692 | 0.0915 |
 | commutation factor (2/pi = 0.637 for a square wave) | | 0.602 | 0.601 | 0.607 | 0.610 |
@@ -87,7 +87,7 @@ does at -50 and -30 dBm to compare.
 The model lies above the chain at every corner, because the core alone
 misses what the secondary does while the switches change over
 (`doc/failures/model-quad-current-drive.md`). Its noise figure of the whole
-chain, @NF_RANGE@ dB single sideband, is an estimate from .noise with the
+chain, 16.2 to 20.0 dB single sideband, is an estimate from .noise with the
 quad held in each LO state, since ngspice has no periodic noise analysis; at
 tt it is set mostly by the held switches' 1/f noise at 5 MHz, which
 commutating switches pass only about half the time, and the noise that the

@@ -67,7 +67,7 @@ the supply to pass 1.46 to 1.50 V, so en may also rise with the supply.
 While cmp_en is high the half-step cell adds half a step to the output, so
 every decision is taken half a step from the code under trial and the search
 keeps the code nearest zero offset. done then rises, cmp_en falls and the
-comparator stops clocking. A new search needs en low for at least one clock.
+comparator stops clocking. en low resets the logic at once, and a new search starts when it rises again.
 
 ## Electrical characteristics
 
@@ -90,7 +90,7 @@ simulated:
 | conversion gain over 2.40 to 2.50 GHz (dB) | | 24.63 to 25.89 | 25.98 to 27.32 | 25.88 to 27.06 | 24.78 to 25.84 | | extracted, `make band` |
 | LNA noise figure, worst in band (dB) | at most 5 | 2.85 | 3.94 | 2.78 | 1.85 | at most 3.79 | extracted, CI |
 | S11, worst in band (dB) | at most -8 (stretch -10) | -23.8 | -17.2 | -16.7 | -11.3 | at most -14.6 | extracted, CI |
-| input 1 dB compression (dBm) | at least -30 (stretch) | -19.4 | @P1DB_SS_HOT@ | @P1DB_SS_COLD@ | -22.4 | | model, CI |
+| input 1 dB compression (dBm) | at least -30 (stretch) | -19.4 | -18.8 | -22.5 | -22.4 | | model, CI |
 | input 1 dB compression, chain at tt (dBm) | | -17.5 | | | | | extracted, `make compression` |
 | trim step (mV) | at most 3 | 2.03 | 2.45 | 1.74 | 1.63 | at most 2.47 | extracted, CI |
 | trim range, each sign (mV) | at least 90 | 128.9 | 154.7 | 110.5 | 103.6 | at least 102 | extracted, CI |
@@ -154,7 +154,7 @@ RF stages' compression is interpolated from held-quad transients at levels
 up to -10 dBm. The model lies above the chain at every corner, by 0.24 to
 0.79 dB, because the core alone misses the current that the secondary
 supplies while the switches change over and the IF current that leaks back
-into it. The model's noise figure of the whole chain, @NF_RANGE@ dB single
+into it. The model's noise figure of the whole chain, 16.2 to 20.0 dB single
 sideband, is an estimate from .noise with the quad held in each LO state,
 because ngspice has no periodic noise analysis. It counts the held switches'
 1/f noise at 5 MHz in full and misses the noise added while they change
