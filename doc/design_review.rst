@@ -7,7 +7,8 @@ and drawn-core sections before they were built. Every finding that held is
 listed here with its fix and the run that shows the fix holds. Runs are
 benches of ``signoff/promixcal.toml`` unless named otherwise, and since the
 core is drawn every bench simulates its reduced extraction. Every finding
-now has its covering run in CI, and ``signoff/pending`` is empty. Figures in
+now has its covering run in CI (the run of 2026-12-20 on commit 7465ede,
+every configuration at SIGNOFF PASS), and ``signoff/pending`` is empty. Figures in
 the failing-case column are the reviews' own hand estimates.
 
 First review

@@ -23,11 +23,12 @@ successive-approximation search through a StrongARM comparator sets a signed
 
 ## Results
 
-The figures below come from CI's run of 2026-12-20 on a clean clone
-(`.ci/run`, which calls `make test`: `signoff run` on `signoff/core.toml`,
-`signoff/promixcal.toml` and `signoff/crossings.toml`, ending SIGNOFF PASS,
-OPEN and PASS). A `make signoff` in a scratch clone earlier that day gave the
-same figures in every row. In every bench the core (quad, tail, trim DAC, IF amplifier,
+The figures below come from CI's run of 2026-12-20 on a clean clone of
+commit 7465ede (`.ci/run`, which calls `make test`: `signoff run` on
+`signoff/core.toml`, `signoff/promixcal.toml` and `signoff/crossings.toml`,
+each ending SIGNOFF PASS). The rows that were already met before the model
+and the logic were added have the same figures as the earlier CI run of that
+day on commit 108816e. In every bench the core (quad, tail, trim DAC, IF amplifier,
 comparator) is the reduction of Magic's extraction of the drawn core
 (extracted); the LNA, transformer and bias are not drawn and run from their
 schematics, which is why `signoff` marks each row "met on the schematic".
@@ -135,6 +136,12 @@ output from an .op at that code.
 The DAC's superposition error at the extreme codes is 0.05 to 0.11 of a step
 over the seeds, the offset before trim -24.3 to 16.3 mV, the step with the
 LO running 1.91 to 2.34 mV and the noise estimate 0.43 to 0.47 mV rms.
+`make mismatch-100` takes the same bench over 100 seeds (`doc/records.md`):
+the worst offset after trim is still 3.52 mV at seed 29, none is over
+6 mV, and the comparator offset's sigma is 0.36 mV. Its first run stopped
+at seed 71, whose comparator threshold lay outside the fine ramp; the ramp
+was widened (`doc/failures/comparator-ramp-window.md`) before the run
+recorded there and the CI run above.
 
 `make mismatch-codes` runs the transistor calibration (cal_die) on five of
 the same seeds and compares the kept code with the model's
@@ -338,44 +345,55 @@ specification's 1 dB, the least margin of any binding row.
 model's curve with the chain's points), `doc/trim.png` (the trim transfer)
 and `doc/offsets.png` (offsets over 100 dies) from the records of
 2026-12-20 in `doc/records.md`, and `doc/calibration.png` (cal and cal_neg
-at the four corners) from a sign-off run's folders.
+at the four corners) from the folders of the CI run named under Results.
 `doc/core_layout.png` is drawn from the GDS by `layout/picture.py`.
 
 ![calibration](doc/calibration.png)
 
 ## Run time
 
-CI's run of 2026-12-20 on this machine's 8 cores (`.ci/run` on a clean clone,
-empty HOME, `/usr/bin/time` around it) took 1645 s of wall time and 95 CPU
-minutes in all (5596 s user, 102 s system), install and unit tests included.
-Every ngspice run uses one thread, and `make` runs at most four at once (two
-on a 2-core machine, where the same CPU time would take about 50 minutes of
-wall time; that is an estimate, as no 2-core run was made). The minutes of each bench below are the sums of its runs' times in
-that CI run, from their folders' file times, with the core extracted:
+CI's run of 2026-12-20 on commit 7465ede, on this machine's 8 cores
+(`.ci/run` on a clean clone, empty HOME, `/usr/bin/time` around it), took
+2321 s of wall time and 122 CPU minutes in all (7180 s user, 124 s system),
+install and unit tests included, against the plan's 180. Every ngspice run
+uses one thread, and `make` runs at most four at once (two on a 2-core
+machine, where the same CPU time would take about 65 minutes of wall time;
+that is an estimate, as no 2-core run was made). The minutes of each bench
+below are the sums of its runs' times in that CI run, from their folders'
+file times, with the core extracted:
 
 | configuration | bench | runs | minutes | longest run (s) |
 |---|---|---|---|---|
-| core | DRC, LVS, extraction | 3 | 0.5 | 15 |
-| core | core_trim | 4 | 1.0 | 21 |
-| core | planted faults (LVS each) | 2 | 0.1 | 7 |
+| core | DRC, LVS, extraction | 3 | 0.5 | 14 |
+| core | core_trim | 4 | 0.9 | 18 |
+| core | planted faults (LVS each) | 2 | 0.2 | 6 |
 | promixcal | lna_sp, lna_noise | 8 | 0.2 | 2 |
-| promixcal | trim | 4 | 9.7 | 148 |
-| promixcal | conv | 4 | 6.7 | 104 |
-| promixcal | cal | 4 | 13.4 | 220 |
-| promixcal | cal_neg | 4 | 13.2 | 216 |
-| promixcal | startup (two ramps) | 8 | 13.5 | 198 |
-| promixcal | comparator | 4 | 0.9 | 15 |
+| promixcal | trim | 4 | 7.6 | 119 |
+| promixcal | conv | 4 | 6.6 | 107 |
+| promixcal | cal | 4 | 9.0 | 151 |
+| promixcal | cal_neg | 4 | 12.4 | 213 |
+| promixcal | startup (two ramps) | 8 | 15.9 | 242 |
+| promixcal | comparator | 4 | 0.8 | 14 |
 | promixcal | lna_bias (30 seeds) | 30 | 0.9 | 2 |
-| promixcal | model_offset (30 seeds) | 30 | 22.4 | 54 |
-| promixcal | whole | 1 | 9.4 | 562 |
-| crossings | lna_sp, lna_noise | 18 | 0.4 | 2 |
-| crossings | comparator | 9 | 1.7 | 13 |
-| crossings | cal (fs_hot_low) | 1 | 2.6 | 157 |
+| promixcal | model_offset (30 seeds) | 30 | 19.9 | 55 |
+| promixcal | model | 4 | 14.6 | 224 |
+| promixcal | whole | 1 | 9.8 | 587 |
+| promixcal | sar_bench, sar_reset | 2 | 0.0 | 1 |
+| promixcal | sar_flow (two cores) | 1 | 1.6 | 94 |
+| promixcal | planted faults (model at four corners, sar_bench) | 5 | 17.4 | 264 |
+| crossings | lna_sp, lna_noise | 18 | 0.5 | 2 |
+| crossings | comparator | 9 | 1.4 | 11 |
+| crossings | cal (fs_hot_low) | 1 | 3.0 | 178 |
 
 The whole-circuit run is the longest: 3.4 us of transient (the 1 us ramp,
 calibration, then 300 ns of the tone) with the 2.445 GHz LO at a 20 ps step
-and the logic in d_cosim.
+and the logic in d_cosim. The sar_flow run's minutes are wall time; the flow
+used 102 s of user time on its two cores when it was run alone.
 The records kept outside CI took, on the same day: `make crossings` 91 CPU
 minutes (63 runs, 31 minutes of wall time at three at once), `make
 mismatch-codes` 18 minutes on one thread (five cal_die dies, then five
-model_offset dies).
+model_offset dies). The records of `doc/records.md`, summed from their run
+folders' file times while two or three ran at once beside other work: `make
+mismatch-100` 78.6 minutes (100 dies), `make band` 35.2 (20 conv runs and
+eight short ones), `make compression` 25.1 (11 conv runs and the model at
+tt) and `make transfer` 9.1.

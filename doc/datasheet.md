@@ -53,8 +53,8 @@ self-mixing and mismatch leave, in under 1 us.
 
 ## Calibration
 
-Calibration starts when en rises with the supply up and the LO running, and
-the RF port needs no signal. The logic is held in reset while en or the
+Calibration starts when en rises with the supply up, the LO running and the
+RF port terminated in 50 ohm. The logic is held in reset while en or the
 bias's bias_ready is low, and bias_ready waits for the reference to settle and
 the supply to pass 1.46 to 1.50 V, so en may also rise with the supply.
 
@@ -67,7 +67,8 @@ the supply to pass 1.46 to 1.50 V, so en may also rise with the supply.
 While cmp_en is high the half-step cell adds half a step to the output, so
 every decision is taken half a step from the code under trial and the search
 keeps the code nearest zero offset. done then rises, cmp_en falls and the
-comparator stops clocking. en low resets the logic at once, and a new search starts when it rises again.
+comparator stops clocking. en low resets the logic at once, and a new
+search starts when it rises again.
 
 ## Electrical characteristics
 
@@ -83,6 +84,11 @@ simulated:
 - model: the Python model of `promixcal/model.py`, from block runs at the
   same corner;
 - flow: the OpenROAD flow's reports for the logic.
+
+CI is the sign-off run of 2026-12-20 on commit 7465ede (`.ci/run` on a clean
+clone, every configuration ending SIGNOFF PASS). The crossings come from
+`make crossings` and the records from the make targets named beside them,
+all of the same day.
 
 | parameter | limit | tt | ss_hot | ss_cold | ff_cold | crossings | source, run |
 |---|---|---|---|---|---|---|---|
@@ -199,8 +205,8 @@ The model's compression curve at tt with the chain's transient points
 
 ![compression](compression.png)
 
-Calibration transients of cal and cal_neg at the four corners
-(`make signoff`, 2026-12-20, extracted):
+Calibration transients of cal and cal_neg at the four corners (CI,
+extracted):
 
 ![calibration](calibration.png)
 
@@ -225,3 +231,7 @@ The plots are made by `promixcal/plots.py` (`make plots`).
   model's noise of the clocked mixer is an estimate from .noise with the
   quad held in each LO state.
 - The core is 61 % over the plan's area budget.
+- The model's compression point at tt (-19.4 dBm) lies 1.9 dB below the
+  chain's (-17.5 dBm), and its curve stops at -20 dBm, where the IF
+  amplifier's swept curve ends at ss_hot. The model's gain agrees with the
+  chain within 0.79 dB, against the specification's 1 dB.
