@@ -186,10 +186,10 @@ def trim_figures(levels, agreement=0.5):
 
 # BENCHES
 
-def load(folder, name, data=None):
+def load(folder, name):
     """Settings, columns, time and differential IF output of a bench's run."""
     settings = read_settings(os.path.join(folder, f"{name}.txt"))
-    table = read_table(os.path.join(folder, f"{data or name}.dat"))
+    table = read_table(os.path.join(folder, f"{name}.dat"))
     output = column(table, "v(if_p)") - column(table, "v(if_n)")
     return settings, table, column(table, "time"), output
 
@@ -199,16 +199,11 @@ def gain_db(amplitude, open_circuit):
     return 20 * math.log10(amplitude / (open_circuit / 2))
 
 
-def tone_gain_db(folder, data, source):
-    """Gain of one tone run that the conv deck wrote."""
-    settings, _, time, output = load(folder, "conv", data)
-    amplitude = tone_amplitude(time, output, settings["if_hz"], settings["start"], int(settings["periods"]))
-    return gain_db(amplitude, settings[source])
-
-
 def conv(folder):
-    """Gain at -50 dBm."""
-    return [("gain_db", tone_gain_db(folder, "conv", "rf_oc"))]
+    """Gain of the tone that the conv deck wrote."""
+    settings, _, time, output = load(folder, "conv")
+    amplitude = tone_amplitude(time, output, settings["if_hz"], settings["start"], int(settings["periods"]))
+    return [("gain_db", gain_db(amplitude, settings["rf_oc"]))]
 
 
 def trim_levels(folder):
