@@ -10,9 +10,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 from promixcal.measure import MeasureError, Transfer, column, crossing, load, read_table, trim_levels, window_averages
-from promixcal.records import compression_points, dies, swept
-
-CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
+from promixcal.records import CORNERS, compression_points, dies, figure as named, swept
 
 
 def smoothed(time, value, step=2e-9):
@@ -70,8 +68,8 @@ def band(root, target):
     figure, axes = plt.subplots(1, 3, figsize=(10, 3.2))
     runs = swept(os.path.join(root, "band", "spec"), "conv", "rf_hz")
     for corner in CORNERS:
-        points = sorted((frequency, values["gain_db"]) for (name, frequency), values in runs.items()
-                        if name == corner and "gain_db" in values)
+        points = sorted((frequency, named(values, "gain_db", f"conv {corner} {frequency:g}"))
+                        for (name, frequency), values in runs.items() if name == corner)
         if not points:
             raise MeasureError(f"no band run at {corner}")
         axes[0].plot([f / 1e9 for f, _ in points], [g for _, g in points], "o-", label=corner, markersize=3)

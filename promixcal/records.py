@@ -68,9 +68,7 @@ def compression_points(spec):
 
 
 def model_p1db(root):
-    path = os.path.join(root, "model", "spec", "model", "tt", "command.log")
-    values = figures(os.path.dirname(path))
-    return figure(values, "ip1db_dbm", "model at tt")
+    return figure(figures(os.path.join(root, "model", "spec", "model", "tt")), "ip1db_dbm", "model at tt")
 
 
 # MISMATCH
