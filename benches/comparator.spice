@@ -15,14 +15,15 @@
 .csparam delay={delay}
 .csparam period={period}
 
-Vdd vdd 0 {vdd}
-Xrf rf_in rf_source
-Xlo lo_p lo_n lo_source amplitude=0
+Vdd vdd_board 0 {vdd}
+Xpackage rf_board lo_p_board lo_n_board vdd_board 0 rf_in lo_p lo_n vdd vss package
+Xrf rf_board rf_source
+Xlo lo_p_board lo_n_board lo_source amplitude=0
 Xload if_p if_n if_load
 Vclk clk_open 0 pulse(0 {vdd} {delay} 1n 1n 24n {period})
 Rclk clk_open clk 50
-Ven cmp_en 0 {vdd}
-Xdut rf_in lo_p lo_n if_p if_n clk 0 0 0 0 0 0 0 cmp_en cmp bias_ready vdd 0 frontend
+Ven cmp_en vss {vdd}
+Xdut rf_in lo_p lo_n if_p if_n clk vss vss vss vss vss vss vss cmp_en cmp bias_ready vdd vss frontend
 
 * IF FORCING
 * Half the differential value on each side of a common-mode source. The

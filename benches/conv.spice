@@ -10,11 +10,12 @@
 * RF anywhere in the band, LO 5 MHz below it
 .param rf_hz=2.45e9
 
-Vdd vdd 0 {vdd}
-Xrf rf_in rf_source amplitude={rf_oc} frequency={rf_hz}
-Xlo lo_p lo_n lo_source frequency={rf_hz-5e6}
+Vdd vdd_board 0 {vdd}
+Xpackage rf_board lo_p_board lo_n_board vdd_board 0 rf_in lo_p lo_n vdd vss package
+Xrf rf_board rf_source amplitude={rf_oc} frequency={rf_hz}
+Xlo lo_p_board lo_n_board lo_source frequency={rf_hz-5e6}
 Xload if_p if_n if_load
-Xdut rf_in lo_p lo_n if_p if_n 0 0 0 0 0 0 0 0 0 cmp bias_ready vdd 0 frontend
+Xdut rf_in lo_p lo_n if_p if_n vss vss vss vss vss vss vss vss vss cmp bias_ready vdd vss frontend
 
 .control
 save v(if_p) v(if_n)

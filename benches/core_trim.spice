@@ -7,25 +7,27 @@
 * The secondary is the transformer's, with its primary idling at the supply
 * behind the cascode's output resistance.
 .param code=0
-Vdd vdd 0 {vdd}
+Vdd vdd_board 0 {vdd}
+Xpackage rf_board lo_p_board lo_n_board vdd_board 0 rf_in lo_p lo_n vdd vss package
 Rcascode vdd primary 2k
 Xxfmr primary vdd sec_p ct sec_n transformer
-Xlo lo_p lo_n lo_source amplitude=0
+Xlo lo_p_board lo_n_board lo_source amplitude=0
 Xload if_p if_n if_load
-Xbias ib_lna ib_tail ib_if ib_dac ib_lo bias_ready vdd 0 bias
-Rlna ib_lna 0 1k
+Xrf rf_board rf_source
+Xbias ib_lna ib_tail ib_if ib_dac ib_lo bias_ready vdd vss bias
+Rlna ib_lna vss 1k
 Xcore sec_p sec_n ct lo_p lo_n if_p if_n trim0 trim1 trim2 trim3 trim4 trim5 trim6
-+ 0 cmp 0 ib_tail ib_if ib_dac ib_lo vdd 0 core
++ vss cmp vss ib_tail ib_if ib_dac ib_lo vdd vss core
 
 * CODE
 * Bit k of the two's complement code, from code + 128
-Vtrim0 trim0 0 {vdd*(floor((code+128)/1) - 2*floor((code+128)/2))}
-Vtrim1 trim1 0 {vdd*(floor((code+128)/2) - 2*floor((code+128)/4))}
-Vtrim2 trim2 0 {vdd*(floor((code+128)/4) - 2*floor((code+128)/8))}
-Vtrim3 trim3 0 {vdd*(floor((code+128)/8) - 2*floor((code+128)/16))}
-Vtrim4 trim4 0 {vdd*(floor((code+128)/16) - 2*floor((code+128)/32))}
-Vtrim5 trim5 0 {vdd*(floor((code+128)/32) - 2*floor((code+128)/64))}
-Vtrim6 trim6 0 {vdd*(floor((code+128)/64) - 2*floor((code+128)/128))}
+Vtrim0 trim0 vss {vdd*(floor((code+128)/1) - 2*floor((code+128)/2))}
+Vtrim1 trim1 vss {vdd*(floor((code+128)/2) - 2*floor((code+128)/4))}
+Vtrim2 trim2 vss {vdd*(floor((code+128)/4) - 2*floor((code+128)/8))}
+Vtrim3 trim3 vss {vdd*(floor((code+128)/8) - 2*floor((code+128)/16))}
+Vtrim4 trim4 vss {vdd*(floor((code+128)/16) - 2*floor((code+128)/32))}
+Vtrim5 trim5 vss {vdd*(floor((code+128)/32) - 2*floor((code+128)/64))}
+Vtrim6 trim6 vss {vdd*(floor((code+128)/64) - 2*floor((code+128)/128))}
 
 .control
 echo "" > core_trim.txt

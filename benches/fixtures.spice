@@ -1,13 +1,36 @@
+* PACKAGE
+* One bondwire on rf_in, lo_p and lo_n, three in parallel on vdd and on vss,
+* each 1 nH with 0.1 ohm and no mutual coupling. The 100 fF pad hangs on
+* rf_in inside the bondwire. Sources and loads connect on the board side.
+.subckt package rf_board lo_p_board lo_n_board vdd_board vss_board rf_in lo_p lo_n vdd vss
+Cpad rf_in vss 100f
+Xrf rf_board rf_in bondwire
+Xlo_p lo_p_board lo_p bondwire
+Xlo_n lo_n_board lo_n bondwire
+Xvdd1 vdd_board vdd bondwire
+Xvdd2 vdd_board vdd bondwire
+Xvdd3 vdd_board vdd bondwire
+Xvss1 vss_board vss bondwire
+Xvss2 vss_board vss bondwire
+Xvss3 vss_board vss bondwire
+.ends package
+
+.subckt bondwire board chip
+Lwire board wire 1n
+Rwire wire chip 0.1
+.ends bondwire
+
 * RF SOURCE
 * 50 ohm behind the off-chip gate inductor, Q 30 at 2.45 GHz. open is the
-* source's open-circuit node and port the board side of Lg. The source
-* resistor is noiseless, because lna_noise adds its 290 K noise itself: a
-* resistor's own temperature is not held apart from the corner's here.
-.subckt rf_source pad amplitude=0 delay=0 lg=6.3n frequency=2.45e9
+* source's open-circuit node, port the board side of Lg and lead the end of
+* Lg at the package's rf_in bondwire. The source resistor is noiseless,
+* because lna_noise adds its 290 K noise itself: a resistor's own
+* temperature is not held apart from the corner's here.
+.subckt rf_source lead amplitude=0 delay=0 lg=6.3n frequency=2.45e9
 Vrf open 0 dc 0 ac 1 sin(0 {amplitude} {frequency} {delay})
 Rsource open port 50 noisy=0
 Lg port lg_loss {lg}
-Rlg lg_loss pad {2*3.14159265*2.45e9*lg/30}
+Rlg lg_loss lead {2*3.14159265*2.45e9*lg/30}
 .ends rf_source
 
 * LO SOURCE
@@ -20,6 +43,7 @@ Rlo_n open_n lo_n 50
 .ends lo_source
 
 * IF LOAD
+* At the IF pins, which the package table leaves without bondwires.
 .subckt if_load if_p if_n
 Rload if_p if_n 10k
 Cload if_p if_n 1p

@@ -3,11 +3,12 @@
 .include $ROOT/circuits/core.spice
 .include $ROOT/circuits/frontend.spice
 
-Vdd vdd 0 {vdd}
-Xrf rf_in rf_source
-Xlo lo_p lo_n lo_source amplitude=0
+Vdd vdd_board 0 {vdd}
+Xpackage rf_board lo_p_board lo_n_board vdd_board 0 rf_in lo_p lo_n vdd vss package
+Xrf rf_board rf_source
+Xlo lo_p_board lo_n_board lo_source amplitude=0
 Xload if_p if_n if_load
-Xdut rf_in lo_p lo_n if_p if_n 0 0 0 0 0 0 0 0 0 cmp bias_ready vdd 0 frontend
+Xdut rf_in lo_p lo_n if_p if_n vss vss vss vss vss vss vss vss vss cmp bias_ready vdd vss frontend
 
 .control
 ac lin 101 2.40e9 2.50e9

@@ -6,18 +6,20 @@
 * open-circuit amplitude, and inject a 5 MHz current into the mix nodes.
 .param drive=0 lo=0.503 inject=0
 
-Vdd vdd 0 {vdd}
-Xlo lo_p lo_n lo_source amplitude={lo}
+Vdd vdd_board 0 {vdd}
+Xpackage rf_board lo_p_board lo_n_board vdd_board 0 rf_in lo_p lo_n vdd vss package
+Xlo lo_p_board lo_n_board lo_source amplitude={lo}
 Xload if_p if_n if_load
 
-Xcore sec_p sec_n ct lo_p lo_n if_p if_n 0 0 0 0 0 0 0 0 cmp 0 ib_tail ib_if ib_dac ib_lo vdd 0 core
-Xbias ib_lna ib_tail ib_if ib_dac ib_lo bias_ready vdd 0 bias
+Xcore sec_p sec_n ct lo_p lo_n if_p if_n vss vss vss vss vss vss vss vss cmp vss ib_tail ib_if ib_dac ib_lo vdd vss core
+Xbias ib_lna ib_tail ib_if ib_dac ib_lo bias_ready vdd vss bias
 
 * LNA AS BIAS LOAD
 * Its output sits on vdd and its input on a silent source, so it loads the bias
 * exactly as in the frontend and carries no signal.
-Xrf rf_in rf_source amplitude=0
-Xlna rf_in vdd ib_lna vdd 0 lna
+Xrf rf_board rf_source amplitude=0
+Xlna rf_in vdd source ib_lna vdd vss lna
+Xcoil source vss source_coil
 
 * RF DRIVE
 Irf sec_n sec_p dc 0 sin(0 {drive} 2.45e9)

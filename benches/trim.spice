@@ -11,20 +11,21 @@
 .param s1={start+hold} s2={start+2*hold} s7={start+7*hold} s8={start+8*hold} s9={start+9*hold}
 .param high={vdd}
 
-Vdd vdd 0 {vdd}
-Xrf rf_in rf_source
-Xlo lo_p lo_n lo_source
+Vdd vdd_board 0 {vdd}
+Xpackage rf_board lo_p_board lo_n_board vdd_board 0 rf_in lo_p lo_n vdd vss package
+Xrf rf_board rf_source
+Xlo lo_p_board lo_n_board lo_source
 Xload if_p if_n if_load
-Xdut rf_in lo_p lo_n if_p if_n 0 trim0 trim1 trim2 trim3 trim4 trim5 trim6 0 cmp bias_ready vdd 0 frontend
+Xdut rf_in lo_p lo_n if_p if_n vss trim0 trim1 trim2 trim3 trim4 trim5 trim6 vss cmp bias_ready vdd vss frontend
 
 * bit k alone in slot k+1, bits 0 to 5 in slots 7 and 8, bit 6 in slots 8 and 9
-Vtrim0 trim0 0 pwl(0 0 {s1} 0 {s1+edge} {high} {s2} {high} {s2+edge} 0 {s7} 0 {s7+edge} {high} {s9} {high} {s9+edge} 0)
-Vtrim1 trim1 0 pwl(0 0 {s2} 0 {s2+edge} {high} {s2+hold} {high} {s2+hold+edge} 0 {s7} 0 {s7+edge} {high} {s9} {high} {s9+edge} 0)
-Vtrim2 trim2 0 pwl(0 0 {s2+hold} 0 {s2+hold+edge} {high} {s2+2*hold} {high} {s2+2*hold+edge} 0 {s7} 0 {s7+edge} {high} {s9} {high} {s9+edge} 0)
-Vtrim3 trim3 0 pwl(0 0 {s2+2*hold} 0 {s2+2*hold+edge} {high} {s2+3*hold} {high} {s2+3*hold+edge} 0 {s7} 0 {s7+edge} {high} {s9} {high} {s9+edge} 0)
-Vtrim4 trim4 0 pwl(0 0 {s2+3*hold} 0 {s2+3*hold+edge} {high} {s2+4*hold} {high} {s2+4*hold+edge} 0 {s7} 0 {s7+edge} {high} {s9} {high} {s9+edge} 0)
-Vtrim5 trim5 0 pwl(0 0 {s2+4*hold} 0 {s2+4*hold+edge} {high} {s7} {high} {s7+edge} {high} {s9} {high} {s9+edge} 0)
-Vtrim6 trim6 0 pwl(0 0 {s8} 0 {s8+edge} {high})
+Vtrim0 trim0 vss pwl(0 0 {s1} 0 {s1+edge} {high} {s2} {high} {s2+edge} 0 {s7} 0 {s7+edge} {high} {s9} {high} {s9+edge} 0)
+Vtrim1 trim1 vss pwl(0 0 {s2} 0 {s2+edge} {high} {s2+hold} {high} {s2+hold+edge} 0 {s7} 0 {s7+edge} {high} {s9} {high} {s9+edge} 0)
+Vtrim2 trim2 vss pwl(0 0 {s2+hold} 0 {s2+hold+edge} {high} {s2+2*hold} {high} {s2+2*hold+edge} 0 {s7} 0 {s7+edge} {high} {s9} {high} {s9+edge} 0)
+Vtrim3 trim3 vss pwl(0 0 {s2+2*hold} 0 {s2+2*hold+edge} {high} {s2+3*hold} {high} {s2+3*hold+edge} 0 {s7} 0 {s7+edge} {high} {s9} {high} {s9+edge} 0)
+Vtrim4 trim4 vss pwl(0 0 {s2+3*hold} 0 {s2+3*hold+edge} {high} {s2+4*hold} {high} {s2+4*hold+edge} 0 {s7} 0 {s7+edge} {high} {s9} {high} {s9+edge} 0)
+Vtrim5 trim5 vss pwl(0 0 {s2+4*hold} 0 {s2+4*hold+edge} {high} {s7} {high} {s7+edge} {high} {s9} {high} {s9+edge} 0)
+Vtrim6 trim6 vss pwl(0 0 {s8} 0 {s8+edge} {high})
 
 .control
 save v(if_p) v(if_n)

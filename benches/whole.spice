@@ -12,15 +12,16 @@
 .csparam stop={stop}
 .csparam rf_oc={rf_oc}
 
-Vdd vdd 0 pwl(0 0 {ramp_time} {vdd})
-Xrf rf_in rf_source amplitude={rf_oc} delay={tone}
-Xlo lo_p lo_n lo_source
+Vdd vdd_board 0 pwl(0 0 {ramp_time} {vdd})
+Xpackage rf_board lo_p_board lo_n_board vdd_board 0 rf_in lo_p lo_n vdd vss package
+Xrf rf_board rf_source amplitude={rf_oc} delay={tone}
+Xlo lo_p_board lo_n_board lo_source
 Xload if_p if_n if_load
 Vclk clk_open 0 pulse(0 {vdd} 0 1n 1n 24n 50n)
 Rclk clk_open clk 50
 Ven en_open 0 {vdd}
 Ren en_open en 50
-Xdut rf_in lo_p lo_n if_p if_n clk en done vdd 0 promixcal
+Xdut rf_in lo_p lo_n if_p if_n clk en done vdd vss promixcal
 
 .control
 save v(if_p) v(if_n) v(done)

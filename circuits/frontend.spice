@@ -1,7 +1,8 @@
 .subckt frontend rf_in lo_p lo_n if_p if_n clk trim0 trim1 trim2 trim3 trim4 trim5 trim6
 + cmp_en cmp bias_ready vdd vss wire=1
 
-Xlna rf_in lna_out ib_lna vdd vss lna
+Xlna rf_in lna_out source ib_lna vdd vss lna
+Xcoil source vss source_coil
 Xxfmr lna_out vdd sec_p ct sec_n transformer
 Xcore sec_p sec_n ct lo_p lo_n if_p if_n trim0 trim1 trim2 trim3 trim4 trim5 trim6
 + cmp_en cmp clk ib_tail ib_if ib_dac ib_lo vdd vss core

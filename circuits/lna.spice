@@ -1,6 +1,11 @@
-.subckt lna rf_in lna_out ib_lna vdd vss wire=1
+.subckt lna rf_in lna_out source ib_lna vdd vss wire=1
+* PAD PROTECTION
+* Sizes are set in the retuned match; the rail clamp is the pad ring's.
+XDesd_up rf_in vdd sky130_fd_pr__diode_pd2nw_05v5 area=40 perim=120
+XDesd_down vss rf_in sky130_fd_pr__diode_pw2nd_05v5 area=40 perim=120
+
 * INPUT
-XCin rf_in gate sky130_fd_pr__cap_mim_m3_1 w=50 l=50 m=1 ; 5 pF, small series reactance beside Lg
+XCin gate rf_in sky130_fd_pr__cap_mim_m3_1 w=50 l=50 m=1 ; 5 pF, bottom plate on the pad
 XRbias mirror gate vss sky130_fd_pr__res_high_po w=1 l=60 ; 20 kohm keeps its noise out of the match
 Cw_rf_in rf_in vss {50f*wire}
 
@@ -17,10 +22,6 @@ XCex gate source sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 m=1 ; 0.5 pF, more cos
 Cw_gate gate vss {20f*wire}
 Cw_mid mid vss {20f*wire}
 
-* SOURCE COIL
-Ls source source_coil 1.15n ; real part of the input near 48 ohm
-Rls source_coil vss 2.213 ; Q 8 at 2.45 GHz
-
 * CASCODE GATE
 XRcascode vdd cascode vss sky130_fd_pr__res_high_po w=1 l=15
 XCcascode cascode vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=1
@@ -30,4 +31,9 @@ XCcascode cascode vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=1
 * the gain without more Cex, and a high MIM corner then raises the gain where slow devices lose it.
 XCtune lna_out vdd sky130_fd_pr__cap_mim_m3_1 w=34.64 l=34.64 m=1 ; 2.4 pF, noise figure 1 dB inside its limit at the hot corners
 Cw_lna_out lna_out vss {30f*wire}
+
+* DECOUPLING
+* The primary's RF current returns through vdd, so the supply is held here and
+* not behind the bondwires.
+XCdecap vss vdd vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 nf=1 m=180 mult=180 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 60 pF of gate oxide
 .ends lna

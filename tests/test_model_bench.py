@@ -152,4 +152,4 @@ def test_quad_deck_drives_the_core_alone():
     text = open(f"{model_bench.ROOT}/benches/model_quad.spice").read().lower()
     assert "irf sec_n sec_p dc 0 sin(0 {drive} 2.45e9)" in text
     assert not any(line.startswith(("xxfmr", "ktransformer")) for line in text.splitlines())
-    assert "xlna rf_in vdd ib_lna" in text
+    assert "xlna rf_in vdd source ib_lna" in text
