@@ -5,8 +5,8 @@
 * PLANTED OFFSET
 * Unequal kit resistors from if_p and if_n to ground load the IF outputs
 * unevenly and shift the output by about 50 mV.
-XRpull_p if_p 0 0 sky130_fd_pr__res_high_po_0p35 l={pull_p}
-XRpull_n if_n 0 0 sky130_fd_pr__res_high_po_0p35 l={pull_n}
+XRpull_p if_p vss vss sky130_fd_pr__res_high_po_0p35 l={pull_p}
+XRpull_n if_n vss vss sky130_fd_pr__res_high_po_0p35 l={pull_n}
 
 .control
 save v(if_p) v(if_n) v(en) v(done) i(vdd)

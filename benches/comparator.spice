@@ -20,7 +20,7 @@ Xpackage rf_board lo_p_board lo_n_board vdd_board 0 rf_in lo_p lo_n vdd vss pack
 Xrf rf_board rf_source
 Xlo lo_p_board lo_n_board lo_source amplitude=0
 Xload if_p if_n if_load
-Vclk clk_open 0 pulse(0 {vdd} {delay} 1n 1n 24n {period})
+Vclk clk_open vss pulse(0 {vdd} {delay} 1n 1n 24n {period})
 Rclk clk_open clk 50
 Ven cmp_en vss {vdd}
 Xdut rf_in lo_p lo_n if_p if_n clk vss vss vss vss vss vss vss cmp_en cmp bias_ready vdd vss frontend
@@ -29,7 +29,7 @@ Xdut rf_in lo_p lo_n if_p if_n clk vss vss vss vss vss vss vss cmp_en cmp bias_r
 * Half the differential value on each side of a common-mode source. The
 * forcing resistors stay open for the operating point, which gives the IF
 * common mode, and close to 2 ohm for the transient.
-Vcm force_cm 0 1.2
+Vcm force_cm vss 1.2
 Vhalf_p force_p force_cm pwl(0 -10m {t1} -10m {t1+edge} 0.25m {t2} 0.25m {t2+edge} 10m {t3} 10m {t3+edge} -0.25m)
 Vhalf_n force_cm force_n pwl(0 -10m {t1} -10m {t1+edge} 0.25m {t2} 0.25m {t2+edge} 10m {t3} 10m {t3+edge} -0.25m)
 Rforce_p force_p if_p {rforce}

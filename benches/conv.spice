@@ -9,6 +9,7 @@
 
 * RF anywhere in the band, LO 5 MHz below it
 .param rf_hz=2.45e9
+.csparam lo_hz={rf_hz-5e6}
 
 Vdd vdd_board 0 {vdd}
 Xpackage rf_board lo_p_board lo_n_board vdd_board 0 rf_in lo_p lo_n vdd vss package
@@ -18,14 +19,16 @@ Xload if_p if_n if_load
 Xdut rf_in lo_p lo_n if_p if_n vss vss vss vss vss vss vss vss vss cmp bias_ready vdd vss frontend
 
 .control
-save v(if_p) v(if_n)
+* The LO that leaks back to the antenna is read at the board side of Lg.
+save v(if_p) v(if_n) v(xrf.port)
 tran 10p 600n 0 10p
 set wr_singlescale
 set wr_vecnames
-wrdata conv.dat v(if_p) v(if_n)
+wrdata conv.dat v(if_p) v(if_n) v(xrf.port)
 echo "rf_oc $&rf_oc" > conv.txt
 echo "if_hz 5e6" >> conv.txt
 echo "start 200e-9" >> conv.txt
 echo "periods 2" >> conv.txt
+echo "lo_hz $&lo_hz" >> conv.txt
 .endc
 .end

@@ -1,7 +1,9 @@
 * PACKAGE
 * One bondwire on rf_in, lo_p and lo_n, three in parallel on vdd and on vss,
 * each 1 nH with 0.1 ohm and no mutual coupling. The 100 fF pad hangs on
-* rf_in inside the bondwire. Sources and loads connect on the board side.
+* rf_in inside the bondwire. Sources of these pins connect on the board side.
+* clk, en, done and the IF outputs meet the integrator's own circuits on the
+* die, so their sources and loads sit on the die's vss.
 .subckt package rf_board lo_p_board lo_n_board vdd_board vss_board rf_in lo_p lo_n vdd vss
 Cpad rf_in vss 100f
 Xrf rf_board rf_in bondwire

@@ -22,13 +22,13 @@ Vtrim4 trim4 vss {b4*vdd}
 Vtrim5 trim5 vss {b5*vdd}
 Vtrim6 trim6 vss {b6*vdd}
 Vcmp_en cmp_en vss {enable*vdd}
-Vclk clk_open 0 pulse(0 {vdd} 0 1n 1n 24n {period})
+Vclk clk_open vss pulse(0 {vdd} 0 1n 1n 24n {period})
 Rclk clk_open clk 50
 
 * IF FORCING
 * A differential ramp from centre - span up to centre + span and back, each
 * way over cycles clock periods, at the common mode vcm.
-Vforce_p force_p 0 pwl(0 {vcm+(centre-span)/2} {cycles*period} {vcm+(centre+span)/2} {2*cycles*period} {vcm+(centre-span)/2})
-Vforce_n force_n 0 pwl(0 {vcm-(centre-span)/2} {cycles*period} {vcm-(centre+span)/2} {2*cycles*period} {vcm-(centre-span)/2})
+Vforce_p force_p vss pwl(0 {vcm+(centre-span)/2} {cycles*period} {vcm+(centre+span)/2} {2*cycles*period} {vcm+(centre-span)/2})
+Vforce_n force_n vss pwl(0 {vcm-(centre-span)/2} {cycles*period} {vcm-(centre+span)/2} {2*cycles*period} {vcm-(centre-span)/2})
 Rforce_p force_p if_p {force}
 Rforce_n force_n if_n {force}

@@ -6,6 +6,12 @@
 
 * ramp comes from the row's conditions (1 us and 100 us)
 .param stop={ramp+3u}
+
+* The clock's edges set the time step, so on the slow ramp it starts 40 us
+* before the end (at 60 % of the supply), while the logic is still held in
+* reset well below the 1.46 V or more at which bias_ready can rise. On the
+* fast ramp it runs from the start.
+.param clock_start={max(0, ramp-40u)}
 .csparam ramp={ramp}
 .csparam stop={stop}
 .csparam supply={vdd}
@@ -15,15 +21,15 @@ Xpackage rf_board lo_p_board lo_n_board vdd_board 0 rf_in lo_p lo_n vdd vss pack
 Xrf rf_board rf_source
 Xlo lo_p_board lo_n_board lo_source amplitude=0
 Xload if_p if_n if_load
-Vclk clk_open 0 pulse(0 {vdd} 0 1n 1n 24n 50n)
+Vclk clk_open vss pulse(0 {vdd} {clock_start} 1n 1n 24n 50n)
 Rclk clk_open clk 50
-Ven en_open 0 {vdd}
+Ven en_open vss {vdd}
 Ren en_open en 50
 Xdut rf_in lo_p lo_n if_p if_n clk en done vdd vss promixcal
 
 .control
 save v(if_p) v(if_n) v(done) v(xdut.bias_ready) v(vdd) i(vdd)
-tran 1n $&stop 0 5n
+tran 1n $&stop 0 100n
 let supply_current = -i(vdd)
 let half = supply/2
 meas tran current_at when supply_current=4m rise=1

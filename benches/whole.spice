@@ -17,9 +17,9 @@ Xpackage rf_board lo_p_board lo_n_board vdd_board 0 rf_in lo_p lo_n vdd vss pack
 Xrf rf_board rf_source amplitude={rf_oc} delay={tone}
 Xlo lo_p_board lo_n_board lo_source
 Xload if_p if_n if_load
-Vclk clk_open 0 pulse(0 {vdd} 0 1n 1n 24n 50n)
+Vclk clk_open vss pulse(0 {vdd} 0 1n 1n 24n 50n)
 Rclk clk_open clk 50
-Ven en_open 0 {vdd}
+Ven en_open vss {vdd}
 Ren en_open en 50
 Xdut rf_in lo_p lo_n if_p if_n clk en done vdd vss promixcal
 

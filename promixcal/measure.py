@@ -199,11 +199,29 @@ def gain_db(amplitude, open_circuit):
     return 20 * math.log10(amplitude / (open_circuit / 2))
 
 
+def power_dbm(amplitude, ohms=50.0):
+    """Power of a sine of peak amplitude across a resistance, in dBm."""
+    if amplitude <= 0:
+        raise MeasureError("no tone to take the power of")
+    return 10 * math.log10(amplitude ** 2 / (2 * ohms) / 1e-3)
+
+
 def conv(folder):
-    """Gain of the tone that the conv deck wrote."""
-    settings, _, time, output = load(folder, "conv")
-    amplitude = tone_amplitude(time, output, settings["if_hz"], settings["start"], int(settings["periods"]))
-    return [("gain_db", gain_db(amplitude, settings["rf_oc"]))]
+    """Gain of the tone that the conv deck wrote, and the LO that reaches the RF source.
+
+    The RF source's 50 ohm sits between the board side of Lg and a source that
+    carries no LO, so the LO tone there is the power that the antenna takes in.
+    """
+    settings, table, time, output = load(folder, "conv")
+    start, periods = settings["start"], int(settings["periods"])
+    amplitude = tone_amplitude(time, output, settings["if_hz"], start, periods)
+    window = periods / settings["if_hz"]
+    lo_periods = settings["lo_hz"] * window
+    if abs(lo_periods - round(lo_periods)) > 1e-6:
+        raise MeasureError(f"the IF window holds {lo_periods:.4f} LO periods, not a whole number")
+    leak = tone_amplitude(time, column(table, "v(xrf.port)"), settings["lo_hz"], start, int(round(lo_periods)),
+                          points_per_period=64)
+    return [("gain_db", gain_db(amplitude, settings["rf_oc"])), ("lo_leakage_dbm", power_dbm(leak))]
 
 
 def trim_levels(folder):

@@ -259,8 +259,8 @@ class Chain:
     commutation: float             # IF current per quad current, LO running
     load_ohm: float                # mix_p to mix_n at the IF, LO running
     if_gain: float                 # if_p - if_n over mix_p - mix_n at the IF
-    rf_levels: tuple               # (dBm, dB), RF stages with the quad held
-    if_curve: tuple                # (mix volts, IF volts), static
+    rf_levels: tuple = None        # (dBm, dB), RF stages with the quad held; None for small signal
+    if_curve: tuple = None         # (mix volts, IF volts), static; None for small signal
 
     def __post_init__(self):
         for name in ("transconductance", "transfer", "commutation", "load_ohm", "if_gain"):
@@ -268,16 +268,27 @@ class Chain:
             if value <= 0:
                 raise ModelError(f"{name}: {value:g} is not above zero")
             setattr(self, name, value)
-        checked_curve("RF compression", self.rf_levels)
-        checked_curve("IF curve", self.if_curve)
+        if (self.rf_levels is None) != (self.if_curve is None):
+            raise ModelError("a chain has both compression curves or neither")
+        if self.rf_levels is not None:
+            checked_curve("RF compression", self.rf_levels)
+            checked_curve("IF curve", self.if_curve)
+
+    @property
+    def small_signal(self):
+        return self.rf_levels is None
 
     def stages(self, power_dbm):
         """Signal after each stage at an input power: v_in, i_p, i_s, i_IF, v_mix, v_IF."""
         volts = matched_input(power_dbm)
-        primary = lna(volts, self.transconductance) * rf_compression(power_dbm, self.rf_levels)
+        primary = lna(volts, self.transconductance)
+        if not self.small_signal:
+            primary *= rf_compression(power_dbm, self.rf_levels)
         secondary = transformer(primary, self.transfer)
         current = commutation(secondary, self.commutation)
         mix = loads(current, self.load_ohm)
+        if self.small_signal:
+            return volts, primary, secondary, current, mix, self.if_gain * mix
         return volts, primary, secondary, current, mix, if_amplifier(mix, self.if_gain, self.if_curve)
 
     def gain_db(self, power_dbm):
@@ -292,6 +303,8 @@ def compression_curve(chain, powers):
 
 def input_p1db(chain, start=-50.0, step=0.25):
     """Input power at which the gain has fallen 1 dB below its value at start."""
+    if chain.small_signal:
+        raise ModelError("a small-signal chain has no compression point")
     top = max(power for power, _ in chain.rf_levels)
     reference = chain.gain_db(start)
     before, drop_before = start, 0.0

@@ -2,7 +2,8 @@
 
 Every deck runs in one ngspice session. The quad deck holds the core alone,
 driven by an RF current, the block deck the frontend's blocks with current
-probes, and the chain deck is conv's chain.
+probes, and the chain deck is conv's chain. With --gain only the stage runs
+that the small-signal gain and noise need are made.
 """
 import argparse
 import ctypes
@@ -98,7 +99,7 @@ def probes(nodes):
     """
     lines = ["* GATE HOLD"]
     for side, sign in (("p", ""), ("n", "-")):
-        lines += [f"Ehold_{side} hold_{side}_mid 0 {nodes['vlo']} 0 1",
+        lines += [f"Ehold_{side} hold_{side}_mid vss {nodes['vlo']} vss 1",
                   f"Vhold_{side} hold_{side} hold_{side}_mid {{{sign}hold/2}}",
                   f"Rhold_{side} hold_{side} hold_{side}_choke {{1m+1e12*(1-holding)}}",
                   f"Lhold_{side} hold_{side}_choke {nodes[f'gate_{side}']} 1u"]
@@ -248,9 +249,8 @@ def chain_gain_db(session, power):
     return gain_db(tone_amplitude(time, output, IF_HZ, CHAIN_START, CHAIN_PERIODS), open_circuit)
 
 
-def measure(session, folder):
-    nodes = inner_nodes(os.environ["SIGNOFF_NETLIST"])
-
+def stage_figures(session, folder, nodes, compression):
+    """The model's chain at this corner from its block runs, with its compression curves when asked."""
     # CORE ALONE, LO RUNNING
     quad_deck = deck(folder, "model_quad", ["benches/model_quad.spice"], injection(nodes))
     session.command(f"source {quad_deck}")
@@ -265,8 +265,9 @@ def measure(session, folder):
     held = {name: sum(state[name] for state in states) / 2 for name in states[0]}
 
     # COMPRESSION, QUAD HELD
-    if_curve = blocks.if_curve(hold)
-    rf_levels = blocks.rf_levels(hold)
+    curves = {}
+    if compression:
+        curves = dict(if_curve=tuple(blocks.if_curve(hold)), rf_levels=tuple(blocks.rf_levels(hold)))
 
     # QUAD DRIVEN AT -50 DBM
     # The circuit is loaded again, because the drive's size comes from the held .ac.
@@ -277,13 +278,35 @@ def measure(session, folder):
     # MODEL
     chain = Chain(transconductance=held["signal_gm"], transfer=held["signal_transfer"],
                   commutation=commutation_factor(mix, running["load_ohm"], secondary),
-                  load_ohm=running["load_ohm"], if_gain=running["if_gain"],
-                  rf_levels=tuple(rf_levels), if_curve=tuple(if_curve))
+                  load_ohm=running["load_ohm"], if_gain=running["if_gain"], **curves)
     gain = chain.gain_db(QUIET_DBM)
     image_ratio = (held["image_gm"] * held["image_transfer"]) / (held["signal_gm"] * held["signal_transfer"])
     noise_figure = noise_figure_db(10 ** (gain / 20), image_ratio * 10 ** (gain / 20),
                                    held["signal_noise"], held["image_noise"], held["if_noise"])
     source = 4 * BOLTZMANN * REFERENCE_K * SOURCE_OHM
+    figures = {
+        "cg_db": gain,
+        "lna_gm_ms": chain.transconductance * 1e3,
+        "transformer_transfer": chain.transfer,
+        "commutation": chain.commutation,
+        "load_ohm": chain.load_ohm,
+        "if_gain": chain.if_gain,
+        "lo_gate_v": hold,
+        "quad_drive_ua": secondary * 1e6,
+        "rf_nf_db": 10 * math.log10(1 + held["signal_noise"] / source),
+        "if_noise_nv": math.sqrt(held["if_noise"]) * 1e9,
+        "nf_db": noise_figure,
+    }
+    return chain, figures
+
+
+def measure(session, folder, compare=True):
+    """The model's figures, and with compare its compression and the chain on transistors beside it."""
+    nodes = inner_nodes(os.environ["SIGNOFF_NETLIST"])
+    chain, figures = stage_figures(session, folder, nodes, compression=compare)
+    if not compare:
+        return figures
+
     curve = compression_curve(chain, CURVE_DBM)
 
     # A gain that holds within 1 dB up to the highest RF level is printed at that
@@ -297,34 +320,23 @@ def measure(session, folder):
     # CHAIN ON TRANSISTORS
     session.command(f"source {deck(folder, 'model_chain', ['circuits/frontend.spice', 'benches/model_chain.spice'])}")
     session.command("save v(if_p) v(if_n)")
-    measured = {power: chain_gain_db(session, power) for power in (QUIET_DBM, LOUD_DBM)}
+    measured = chain_gain_db(session, QUIET_DBM)
 
-    figures = {
-        "cg_db": gain,
-        "chain_cg_db": measured[QUIET_DBM],
-        "cg_error_db": abs(gain - measured[QUIET_DBM]),
+    figures.update({
+        "chain_cg_db": measured,
+        "cg_error_db": abs(figures["cg_db"] - measured),
         "cg_loud_db": chain.gain_db(LOUD_DBM),
-        "chain_cg_loud_db": measured[LOUD_DBM],
         "ip1db_dbm": p1db,
-        "lna_gm_ms": chain.transconductance * 1e3,
-        "transformer_transfer": chain.transfer,
-        "commutation": chain.commutation,
-        "load_ohm": chain.load_ohm,
-        "if_gain": chain.if_gain,
-        "lo_gate_v": hold,
-        "quad_drive_ua": secondary * 1e6,
-        "rf_nf_db": 10 * math.log10(1 + held["signal_noise"] / source),
-        "if_noise_nv": math.sqrt(held["if_noise"]) * 1e9,
-        "nf_db": noise_figure,
-    }
+    })
+    stages = ("lna_gm_ms", "transformer_transfer", "commutation", "load_ohm", "if_gain", "lo_gate_v",
+              "quad_drive_ua")
     record = {"corner": os.environ.get("SIGNOFF_CORNER", ""),
-              "stages": {name: figures[name] for name in ("lna_gm_ms", "transformer_transfer", "commutation",
-                                                           "load_ohm", "if_gain", "lo_gate_v", "quad_drive_ua")},
-              "rf_levels": rf_levels,
+              "stages": {name: figures[name] for name in stages},
+              "rf_levels": chain.rf_levels,
               "curve": curve,
-              "chain": [[power, value] for power, value in measured.items()],
-              "ip1db_dbm": figures["ip1db_dbm"],
-              "nf_db": noise_figure}
+              "chain": [[QUIET_DBM, measured]],
+              "ip1db_dbm": p1db,
+              "nf_db": figures["nf_db"]}
     with open(os.path.join(folder, "model.json"), "w") as handle:
         json.dump(record, handle, indent=1)
     return figures
@@ -333,14 +345,17 @@ def measure(session, folder):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="the receive chain's model against the chain on transistors")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--gain", action="store_true",
+                        help="only the stage runs and the model's small-signal gain and noise, no chain run")
     arguments = parser.parse_args(argv)
+    bench = "model_gain" if arguments.gain else "model"
     try:
         session = Session()
-        figures = measure(session, arguments.folder)
+        figures = measure(session, arguments.folder, compare=not arguments.gain)
     except (KeyError, OSError, SpiceError, MeasureError, ModelError) as error:
-        print(f"model: {error}", file=sys.stderr)
+        print(f"{bench}: {error}", file=sys.stderr)
         return 1
-    return print_figures("model", figures)
+    return print_figures(bench, figures)
 
 
 if __name__ == "__main__":

@@ -147,14 +147,43 @@ def write_table(path, names, columns):
             handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
 
 
-def test_conv_end_to_end(tmp_path):
+def conv_record(path, leak_dbm=-60.0, rf_tone=2e-3, lo_hz=2.445e9):
+    """A conv run with a 22 dB IF tone and an LO tone of leak_dbm at the port beside the RF tone."""
     time = uneven_time(600e-9, 60000)
     amplitude = 10 ** (22 / 20) * 2e-3 / 2
-    write_table(tmp_path / "conv.dat", ["time", "v(if_p)", "v(if_n)"],
+    leak = math.sqrt(2 * 50 * 1e-3 * 10 ** (leak_dbm / 10))
+    port = rf_tone * np.sin(2 * math.pi * (lo_hz + 5e6) * time) + leak * np.cos(2 * math.pi * lo_hz * time + 0.3)
+    write_table(path / "conv.dat", ["time", "v(if_p)", "v(if_n)", "v(xrf.port)"],
                 [time, 1.2 + amplitude / 2 * np.sin(2 * math.pi * 5e6 * time),
-                 1.2 - amplitude / 2 * np.sin(2 * math.pi * 5e6 * time)])
-    (tmp_path / "conv.txt").write_text("rf_oc 0.002\nif_hz 5e6\nstart 200e-9\nperiods 2\n")
-    assert dict(measure.conv(str(tmp_path)))["gain_db"] == pytest.approx(22, abs=0.05)
+                 1.2 - amplitude / 2 * np.sin(2 * math.pi * 5e6 * time), port])
+    (path / "conv.txt").write_text(f"rf_oc 0.002\nif_hz 5e6\nstart 200e-9\nperiods 2\nlo_hz {lo_hz:g}\n")
+
+
+def test_conv_end_to_end(tmp_path):
+    conv_record(tmp_path)
+    values = dict(measure.conv(str(tmp_path)))
+    assert values["gain_db"] == pytest.approx(22, abs=0.05)
+    assert values["lo_leakage_dbm"] == pytest.approx(-60, abs=0.1)
+
+
+def test_lo_leakage_tells_the_lo_from_the_rf_tone(tmp_path):
+    # 3 dB more leakage reads 3 dB more, with an RF tone 20 dB above it 5 MHz away
+    conv_record(tmp_path, leak_dbm=-57.0, rf_tone=20e-3)
+    assert dict(measure.conv(str(tmp_path)))["lo_leakage_dbm"] == pytest.approx(-57, abs=0.1)
+
+
+def test_lo_leakage_needs_whole_lo_periods(tmp_path):
+    conv_record(tmp_path, lo_hz=2.4451e9)
+    with pytest.raises(MeasureError):
+        measure.conv(str(tmp_path))
+
+
+def test_conv_without_the_port_fails(tmp_path):
+    conv_record(tmp_path)
+    text = (tmp_path / "conv.dat").read_text().splitlines()
+    (tmp_path / "conv.dat").write_text("\n".join(" ".join(line.split()[:3]) for line in text) + "\n")
+    with pytest.raises(MeasureError):
+        measure.conv(str(tmp_path))
 
 
 def test_cal_end_to_end(tmp_path):
@@ -172,8 +201,8 @@ def test_cal_end_to_end(tmp_path):
 
 
 def test_garbled_table_fails(tmp_path):
-    (tmp_path / "conv.dat").write_text("time v(if_p) v(if_n)\n0 1 1\n1e-9 1 nan-ish\n")
-    (tmp_path / "conv.txt").write_text("rf_oc 0.002\nif_hz 5e6\nstart 200e-9\nperiods 2\n")
+    (tmp_path / "conv.dat").write_text("time v(if_p) v(if_n) v(xrf.port)\n0 1 1 0\n1e-9 1 nan-ish 0\n")
+    (tmp_path / "conv.txt").write_text("rf_oc 0.002\nif_hz 5e6\nstart 200e-9\nperiods 2\nlo_hz 2.445e9\n")
     with pytest.raises(MeasureError):
         measure.conv(str(tmp_path))
 

@@ -179,6 +179,25 @@ def test_gain_is_the_product_of_the_stages():
     assert chain().gain_db(-50) == pytest.approx(25.265, abs=0.01)
 
 
+def test_small_signal_chain_gives_the_product_of_the_stages():
+    small = Chain(**HAND)
+    assert small.gain_db(-50) == pytest.approx(25.265, abs=0.01)
+    assert small.gain_db(-50) == pytest.approx(chain().gain_db(-50), abs=1e-3)
+    # no compression without its curves, however loud
+    assert small.gain_db(0) == pytest.approx(small.gain_db(-50), abs=1e-9)
+
+
+def test_small_signal_chain_has_no_compression_point():
+    with pytest.raises(ModelError):
+        input_p1db(Chain(**HAND))
+
+
+@pytest.mark.parametrize("curves", [dict(rf_levels=FLAT), dict(if_curve=LINEAR)])
+def test_chain_with_one_curve_fails(curves):
+    with pytest.raises(ModelError):
+        Chain(**HAND, **curves)
+
+
 @pytest.mark.parametrize("stage", sorted(HAND))
 def test_a_doubled_stage_moves_the_gain_by_six_db(stage):
     assert chain(**{stage: 2 * HAND[stage]}).gain_db(-50) - chain().gain_db(-50) == pytest.approx(6.02, abs=0.01)
