@@ -1,4 +1,4 @@
-"""Device and wiring primitives for the drawn core, on SKY130 layers, in um."""
+"""Device and wiring primitives for the drawn blocks, on SKY130 layers, in um."""
 import math
 import os
 
@@ -10,7 +10,7 @@ LAYERS = {
     "rpm": (86, 20), "licon": (66, 44), "li": (67, 20), "mcon": (67, 44),
     "met1": (68, 20), "via1": (68, 44), "met2": (69, 20), "via2": (69, 44),
     "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
-    "subcut": (81, 53),
+    "subcut": (81, 53), "diode": (81, 23),
 }
 PIN_DATATYPE = 16
 METALS = ["li", "met1", "met2", "met3", "met4"]
@@ -226,6 +226,105 @@ def mim(canvas, x, y, w, l):
     canvas.cuts("via3", x + w + 1.3, y + 0.1, x + w + 1.5, y + l - 0.1, 0.2, 0.2)
     bottom = canvas.box("met4", x + w + 1.16, y - 0.14, x + w + 1.64, y + l + 0.14)
     return {"top": top, "bottom": bottom, "box": (x - 0.2, y - 0.2, x + w + 1.66, y + l + 0.2)}
+
+
+# PAD DIODES
+
+DIODE_RING = 0.34              # tap ring width, also the tap between strips
+DIODE_GAP = 0.3                # strip to tap
+PAD_BUS = 2.0                  # met2 and met3 between the two diodes
+PAD_GAP = 1.0                  # ring to pad bus
+
+
+def diode_strips(area, perimeter, fingers):
+    """Width and length of equal strips that give a diode its area and perimeter.
+
+    Both are rounded to 10 nm, so every strip and ring has its centre on the
+    5 nm grid and the contact arrays keep their spacing.
+    """
+    half = perimeter / (2 * fingers)
+    discriminant = half ** 2 - 4 * area / fingers
+    if discriminant < 0:
+        raise ValueError(f"no {fingers} strips give {area} um2 with {perimeter} um of edge")
+    width = round((half - math.sqrt(discriminant)) / 2, 2)
+    if width < 0.29:
+        raise ValueError(f"{fingers} strips of {area} um2 and {perimeter} um are {width} um wide, too narrow to contact")
+    return width, round(area / fingers / width, 2)
+
+
+def diode(canvas, x, y, width, length, fingers, kind, lead, reach):
+    """Equal strips of one diode in a tap ring whose outer lower-left corner is (x, y).
+
+    kind "pd2nw" gives p+ strips in an nwell whose n tap ring is the cathode,
+    "pw2nd" n+ strips in the substrate whose p tap ring is the anode. A tap
+    runs between neighbouring strips. Every strip is lifted to met2, which
+    leaves over the ring on the lead side ("north" or "south") and ends reach
+    um past it. Returns the ring box.
+    """
+    ring_kind, implant = ("n", "psdm") if kind == "pd2nw" else ("p", "nsdm")
+    pitch = width + 2 * DIODE_GAP + DIODE_RING
+    east = x + DIODE_RING + fingers * pitch
+    north = y + 2 * (DIODE_RING + DIODE_GAP) + length
+    ring(canvas, x, y, east, north, DIODE_RING, ring_kind)
+    if kind == "pd2nw":
+        canvas.box("nwell", x - 0.18, y - 0.18, east + 0.18, north + 0.18)
+    bottom = y + DIODE_RING + DIODE_GAP
+    for index in range(fingers):
+        left = x + DIODE_RING + DIODE_GAP + index * pitch
+        if index:
+            tap(canvas, left - DIODE_GAP - DIODE_RING, y + DIODE_RING, left - DIODE_GAP, north - DIODE_RING, ring_kind)
+        right, top = left + width, bottom + length
+        canvas.box("diff", left, bottom, right, top)
+        canvas.box("diode", left, bottom, right, top)
+        canvas.box(implant, left - 0.125, bottom - 0.125, right + 0.125, top + 0.125)
+        canvas.cuts("licon", left + 0.06, bottom + 0.06, right - 0.06, top - 0.06, LICON, 0.17)
+        canvas.box("li", left, bottom, right, top)
+        canvas.cuts("mcon", left + 0.06, bottom + 0.06, right - 0.06, top - 0.06, 0.17, 0.19)
+        canvas.via("met1", "met2", left, bottom, right, top)
+        if lead == "north":
+            canvas.box("met2", left, bottom, right, north + reach)
+        else:
+            canvas.box("met2", left, y - reach, right, top)
+    return (x, y, east, north)
+
+
+def pad_diodes(layout, name, up, down):
+    """Both diodes of one pad in a cell of their own.
+
+    up is the pd2nw diode from the pad to vdd and down the pw2nd diode from
+    vss to the pad, each as (area, perimeter, strips). The pw2nd ring lies at
+    the bottom, the pad bus above it and the pd2nw ring on top. Returns the
+    cell and its ports: pad on met3, vss and vdd on the rings' outer met1,
+    and the outer boxes of both rings.
+    """
+    cell = layout.create_cell(name)
+    canvas = Canvas(layout, cell)
+    up_width, up_length = diode_strips(*up)
+    down_width, down_length = diode_strips(*down)
+    spans = {
+        "up": DIODE_RING + up[2] * (up_width + 2 * DIODE_GAP + DIODE_RING),
+        "down": DIODE_RING + down[2] * (down_width + 2 * DIODE_GAP + DIODE_RING),
+    }
+    width = max(spans.values())
+    down_top = 2 * (DIODE_RING + DIODE_GAP) + down_length
+    bus = (down_top + PAD_GAP, down_top + PAD_GAP + PAD_BUS)
+    up_bottom = bus[1] + PAD_GAP + 0.18
+    up_top = up_bottom + 2 * (DIODE_RING + DIODE_GAP) + up_length
+
+    lower = diode(canvas, (width - spans["down"]) / 2, 0, down_width, down_length, down[2], "pw2nd",
+                  "north", PAD_GAP + PAD_BUS)
+    upper = diode(canvas, (width - spans["up"]) / 2, up_bottom, up_width, up_length, up[2], "pd2nw",
+                  "south", PAD_GAP + 0.18 + PAD_BUS)
+    canvas.box("met2", 0, bus[0], width, bus[1])
+    canvas.via("met2", "met3", 0, bus[0], width, bus[1])
+    ports = {
+        "pad": ("met3", (0, bus[0], width, bus[1])),
+        "vss": ("met1", (lower[0], 0, lower[2], DIODE_RING)),
+        "vdd": ("met1", (upper[0], up_top - DIODE_RING, upper[2], up_top)),
+        "down_ring": ("met1", lower),
+        "up_ring": ("met1", upper),
+    }
+    return cell, ports
 
 
 # ROUTING
