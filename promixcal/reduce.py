@@ -3,7 +3,9 @@
 Magic writes one device for every finger and every copy. Transistors of the
 same model and size on the same nets become one instance with m and mult both
 set to their count, so the kit still draws the spread of that many separate
-units. Resistors and MIM capacitors stay one a line, because the kit's
+units. Diodes of one model from the same anode to the same cathode become one
+diode with their areas and perimeters summed, which the kit's diode scales
+exactly. Resistors and MIM capacitors stay one a line, because the kit's
 width-named resistors pass mult but drop m. Every parasitic capacitor, and any
 resistor that Magic adds to hold a floating net, is kept as it is.
 """
@@ -16,12 +18,14 @@ class ReduceError(Exception):
 
 
 # terminals of each kit device, in order
-TERMINALS = {"fet": 4, "res": 3, "cap": 2}
+TERMINALS = {"fet": 4, "res": 3, "cap": 2, "diode": 2}
 
 
 def kind(model):
     if "fet" in model:
         return "fet"
+    if "__diode" in model:
+        return "diode"
     if "__res" in model:
         return "res"
     if "__cap" in model:
@@ -88,6 +92,8 @@ def parse_device(line_number, fields):
             raise ReduceError(f"line {line_number}: {error}") from None
     if category == "fet" and not {"w", "l"} <= parameters.keys():
         raise ReduceError(f"line {line_number}: {model} without w and l")
+    if category == "diode" and not {"area", "perim"} <= parameters.keys():
+        raise ReduceError(f"line {line_number}: {model} without area and perim")
     return {"name": fields[0], "model": model, "nets": nets, "parameters": parameters,
             "kind": category, "line": line_number}
 
@@ -97,6 +103,15 @@ def group_key(device):
     drain, gate, source, body = device["nets"]
     size = tuple(round(device["parameters"][name], 6) for name in ("w", "l"))
     return (device["model"], frozenset((drain, source)), gate, body, size)
+
+
+def merge_diodes(devices):
+    """One diode for a group in parallel, with the summed area and perimeter."""
+    first = devices[0]
+    if len(devices) == 1:
+        return first
+    parameters = {name: sum(device["parameters"][name] for device in devices) for name in ("area", "perim")}
+    return {"name": first["name"], "model": first["model"], "nets": list(first["nets"]), "parameters": parameters}
 
 
 def merge(devices):
@@ -163,7 +178,12 @@ def reduce_netlist(text):
             raise ReduceError(f"line {line_number}: {fields[0]} outside the subcircuit")
         elif keyword.startswith("x"):
             device = parse_device(line_number, fields)
-            key = group_key(device) if device["kind"] == "fet" else device["name"]
+            if device["kind"] == "fet":
+                key = group_key(device)
+            elif device["kind"] == "diode":
+                key = (device["model"], tuple(device["nets"]))
+            else:
+                key = device["name"]
             if key not in groups:
                 groups[key] = []
                 order.append(key)
@@ -181,7 +201,8 @@ def reduce_netlist(text):
     if subckt is None or ends is None:
         raise ReduceError("no complete .subckt ... .ends")
     before = sum(len(devices) for devices in groups.values())
-    merged = [format_device(merge(groups[key])) for key in order]
+    merged = [format_device(merge_diodes(groups[key]) if groups[key][0]["kind"] == "diode" else merge(groups[key]))
+              for key in order]
     lines = header + [subckt] + merged + others + [ends]
     return "\n".join(lines) + "\n", before, len(merged)
 

@@ -98,3 +98,45 @@ def test_command_writes_netlist(tmp_path):
 def test_floating_net_resistor_kept():
     text = reduced("floating.spice")[0]
     assert "Rfloat0 net_1_2_m1 0 1e15" in text
+
+
+# CASCODE WITH PAD DIODES
+
+def test_cascode_reduces_to_schematic_count():
+    text, before, after = reduced("cascode.spice")
+    found = devices(text)
+    assert (before, after) == (16, 9)
+    assert found["X0"][0] == ["mid", "gate", "source", "vss"]
+    assert found["X0"][1]["m"] == 2 and found["X0"][1]["mult"] == 2
+    assert found["X2"][0] == ["out", "cascode", "mid", "vss"] and found["X2"][1]["m"] == 2
+    assert found["X4"][1]["m"] == 2
+
+
+def test_decoupling_junctions_summed_from_one_finger():
+    parameters = devices(reduced("cascode.spice")[0])["X6"][1]
+    assert parameters["m"] == 3
+    assert parameters["as"] == pytest.approx(9.9 / 3)
+    assert parameters["ps"] == pytest.approx(61.98 / 3)
+
+
+def test_parallel_diodes_summed():
+    found = devices(reduced("cascode.spice")[0])
+    assert found["X9"][0] == ["rf_in", "vdd"]
+    assert found["X9"][1] == pytest.approx({"area": 20.006, "perim": 59.96})
+    assert found["X11"][0] == ["vss", "rf_in"]
+    assert found["X11"][1] == pytest.approx({"area": 20, "perim": 60})
+
+
+def test_reversed_diode_stays_apart():
+    found = devices(reduced("cascode.spice")[0])
+    assert found["X13"][0] == ["vdd", "rf_in"]
+    assert found["X13"][1] == pytest.approx({"area": 4, "perim": 12})
+
+
+def test_diode_without_area_fails():
+    with pytest.raises(ReduceError):
+        reduce_netlist(".subckt pad a b\nX0 a b sky130_fd_pr__diode_pd2nw_05v5 perim=3\n.ends pad\n")
+
+
+def test_cascode_capacitors_kept():
+    assert capacitance(reduced("cascode.spice")[0]) == pytest.approx(0.21e-12 + 0.03e-12 + 0.03e-12 + 63e-15)
