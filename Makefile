@@ -143,3 +143,35 @@ plots: layout
 	$(PYTHON) -m pip install --no-cache-dir --disable-pip-version-check -q -r requirements-plots.txt
 	$(PYTHON) -m promixcal.plots
 	$(PYTHON_KLAYOUT) layout/picture.py build/gds/core.gds doc/core_layout.png
+
+# DRAWN LNA AND LEF ABSTRACTS
+# The LNA is drawn, extracted and reduced as the core is, and signoff/lna.toml
+# signs it off. Magic writes a LEF abstract of each drawn block from its GDS.
+.PHONY: lna-layout lna-extracted lef lna-picture
+
+LNA_LAYOUT = layout/lna.py layout/devices.py layout/quad.py
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+lna-layout: build/gds/lna.gds
+
+build/gds/lna.gds: $(LNA_LAYOUT)
+	mkdir -p build/gds
+	$(PYTHON_KLAYOUT) layout/lna.py $@
+
+lna-extracted: build/extracted/lna.reduced.spice
+
+build/extracted/lna.spice: build/gds/lna.gds circuits/lna.spice
+	grep -v '^extracted' signoff/lna.toml > build/extract_lna.toml
+	signoff extract build/extract_lna.toml lna
+
+build/extracted/lna.reduced.spice: build/extracted/lna.spice promixcal/reduce.py
+	$(PYTHON) -m promixcal.reduce build/extracted/lna.spice $@
+
+lef: build/lef/core.lef build/lef/lna.lef
+
+build/lef/%.lef: build/gds/%.gds layout/lef.tcl
+	mkdir -p build/lef
+	CELL=$* GDS=$< LEF=$@ magic -dnull -noconsole -rcfile $(MAGICRC) layout/lef.tcl > build/lef/$*.log 2>&1
+
+lna-picture: build/gds/lna.gds
+	$(PYTHON_KLAYOUT) layout/picture.py build/gds/lna.gds doc/lna_layout.png
