@@ -53,13 +53,14 @@ build/gds/core.gds: $(LAYOUT)
 	mkdir -p build/gds
 	$(PYTHON_KLAYOUT) layout/core.py $@
 
-extracted: build/extracted/core.reduced.spice
+extracted: build/extracted/core.reduced.spice build/extracted/lna.reduced.spice
 
-build/extracted/core.reduced.spice: build/gds/core.gds circuits/core.spice circuits/quad.spice \
-		circuits/tail.spice circuits/trimdac.spice circuits/ifamp.spice circuits/comparator.spice \
-		promixcal/reduce.py
+build/extracted/core.spice: build/gds/core.gds circuits/core.spice circuits/quad.spice \
+		circuits/tail.spice circuits/trimdac.spice circuits/ifamp.spice circuits/comparator.spice
 	grep -v '^extracted' signoff/core.toml > build/extract.toml
 	signoff extract build/extract.toml core
+
+build/extracted/core.reduced.spice: build/extracted/core.spice promixcal/reduce.py
 	$(PYTHON) -m promixcal.reduce build/extracted/core.spice $@
 
 unit:
@@ -69,8 +70,9 @@ unit:
 # about two when all eight ran, which took the whole-circuit run past its limit.
 JOBS ?= $(shell n=$$(nproc); [ $$n -gt 4 ] && n=4; echo $$n)
 
-signoff: rtl extracted
+signoff: rtl extracted lef
 	signoff run signoff/core.toml -j $(JOBS)
+	signoff run signoff/lna.toml -j $(JOBS)
 	signoff run $(CONFIG) -j $(JOBS)
 	signoff run signoff/crossings.toml -j $(JOBS)
 

@@ -10,13 +10,6 @@ Xtrim mix_p mix_n trim0 trim1 trim2 trim3 trim4 trim5 trim6 cmp_en ib_dac vdd vs
 Xifamp mix_p mix_n if_p if_n ib_if vdd vss ifamp
 Xcmp if_p if_n clk cmp_en cmp vdd vss comparator
 
-* LO PAD PROTECTION
-* The same diodes as on rf_in. The rail clamp belongs to the pad ring.
-XDlo_p_up lo_p vdd sky130_fd_pr__diode_pd2nw_05v5 area=40 perim=120
-XDlo_p_down vss lo_p sky130_fd_pr__diode_pw2nd_05v5 area=40 perim=120
-XDlo_n_up lo_n vdd sky130_fd_pr__diode_pd2nw_05v5 area=40 perim=120
-XDlo_n_down vss lo_n sky130_fd_pr__diode_pw2nd_05v5 area=40 perim=120
-
 * KICKBACK CAPACITORS
 * The comparator's input pair pulls a common-mode charge from the IF outputs at
 * every decision. Where the two outputs see unequal loads that charge turns into

@@ -10,7 +10,7 @@ import ifamp
 import quad
 import tail
 import trimdac
-from devices import Canvas, diode_strips, mim, pad_diodes, DIODE_GAP, DIODE_RING
+from devices import Canvas, mim
 
 # FLOORPLAN
 # Signal flows west to east: secondary into the quad, mix nets to the IF
@@ -23,6 +23,7 @@ QUAD_AT = (0.0, 88.0)
 IFAMP_AT = (92.0, 107.0)
 COMPARATOR_AT = (222.0, 53.3)
 WIDTH = 266.0
+HEIGHT = 181.0
 
 KICK = 30.0                            # kickback capacitors, 1.8 pF each
 KICK_P_AT = (170.0, 140.0)
@@ -36,28 +37,6 @@ VSS_RISER = 159.0                      # the IF amplifier's vss riser on met4
 VSS_RAIL = (4.0, 7.0)                  # met2 in the south channel
 VDD_RAIL = (178.0, 180.0)              # met2 along the north edge
 LINE = 0.5                             # signal line width on met2 to met4
-
-# LO PAD DIODES
-# The kinds and sizes of the LNA's rf_in diodes. Each pad's pair is one cell,
-# turned to lie along the north edge above the vdd rail, its pad bus joined to
-# the LO line by a short jog.
-LO_DIODE_UP = (40.0, 120.0, 4)         # pd2nw pad to vdd, area um2, perimeter um, strips
-LO_DIODE_DOWN = (40.0, 120.0, 4)       # pw2nd vss to pad
-LO_DIODE_X = {"lo_p": 1.0, "lo_n": 38.0}
-
-
-def diode_band():
-    """Depth of the turned diode cells, ring edge to ring edge."""
-    spans = []
-    for area, perimeter, strips in (LO_DIODE_UP, LO_DIODE_DOWN):
-        width, _ = diode_strips(area, perimeter, strips)
-        spans.append(DIODE_RING + strips * (width + 2 * DIODE_GAP + DIODE_RING))
-    return max(spans)
-
-
-LO_DIODE_Y = VDD_RAIL[1] + 0.8         # south edge of the diode rings
-VSS_STRAP = LO_DIODE_Y + diode_band() + 0.8
-HEIGHT = round(VSS_STRAP + 1.5, 1)
 
 
 def place(top, block, x, y, mirror=False):
@@ -124,44 +103,6 @@ def tabs(canvas, x0, x1, y0, y1, rail, width=2.0, pitch=8.0):
         canvas.via("met1", "met2", left, rail[0], left + width, rail[1])
 
 
-def lo_diodes(layout, top, canvas, wiring, quad_ports):
-    """Both LO pads' diode pairs along the north edge, pw2nd to the west of each pad bus."""
-    cell, ports = pad_diodes(layout, "lo_pad_diodes", LO_DIODE_UP, LO_DIODE_DOWN)
-    depth = diode_band()
-    strap = []
-    for name, x in LO_DIODE_X.items():
-        trans = db.Trans(db.Trans.R270, round(x * 1000), round((LO_DIODE_Y + depth) * 1000))
-        top.insert(db.CellInstArray(cell.cell_index(), trans))
-        placed = {}
-        for port, (_, (x0, y0, x1, y1)) in ports.items():
-            box = db.Box(round(x0 * 1000), round(y0 * 1000), round(x1 * 1000), round(y1 * 1000)).transformed(trans)
-            placed[port] = (box.left / 1000, box.bottom / 1000, box.right / 1000, box.top / 1000)
-
-        # LO line, jogged onto the pad bus at mid depth
-        line_x, line_y = centre(quad_ports[name])
-        bus = placed["pad"]
-        bus_x = (bus[0] + bus[2]) / 2
-        middle = (bus[1] + bus[3]) / 2
-        wiring.line("met3", (line_x, line_y), (line_x, middle))
-        wiring.line("met3", (line_x, middle), (bus_x, middle))
-        wiring.pin("met3", name, (bus_x, middle), "north")
-
-        # pd2nw ring down to the vdd rail. The met1 lands on the quad's tabs, whose
-        # via1 at the rail it shares, because a second via array there would overlap them.
-        x0, y0, x1, y1 = placed["up_ring"]
-        canvas.box("met1", x0, VDD_RAIL[0], x1, y0 + DIODE_RING)
-
-        # pw2nd ring up to the vss strap
-        x0, y0, x1, y1 = placed["down_ring"]
-        quad.stack(canvas, "met1", "met4", x0 + 1.0, y1 - DIODE_RING / 2)
-        wiring.line("met4", (x0 + 1.0, y1 - DIODE_RING / 2), (x0 + 1.0, VSS_STRAP), width=0.6)
-        strap.append(x0 + 1.0)
-    # the quad's vss wall on met4, carried up to the strap
-    shield = QUAD_AT[0] + quad.SHIELD_X
-    wiring.line("met4", (min(strap), VSS_STRAP), (max(strap + [shield]), VSS_STRAP), width=0.6)
-    wiring.line("met4", (shield, QUAD_AT[1] + quad.TOP - quad.RAIL - 1.5), (shield, VSS_STRAP), width=0.6)
-
-
 def draw(layout):
     top = layout.create_cell("core")
     canvas = Canvas(layout, top)
@@ -177,7 +118,8 @@ def draw(layout):
     # SECONDARY AND LO
     for name in ("sec_p", "sec_n"):
         wiring.pin("met3", name, centre(quad_ports[name]), "west")
-    lo_diodes(layout, top, canvas, wiring, quad_ports)
+    for name in ("lo_p", "lo_n"):
+        wiring.pin("met3", name, centre(quad_ports[name]), "north")
     ct_x, ct_y = centre(tail_ports["ct"])
     wiring.line("met3", (ct_x, ct_y), (ct_x, 56.0))
     wiring.via("met3", "met4", (ct_x, 56.0))
