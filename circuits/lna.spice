@@ -3,9 +3,9 @@
 * 1 kV HBM through 1.5 kohm is 0.67 A. The kit rates neither diode for ESD, so we
 * allow 10 mA per um of junction perimeter, a third of what a trench-bounded diode
 * typically carries forward: 67 um or more. Each diode is two 1 x 17 um stripes,
-* 72 um and 34 um2 (area and perim reach the kit's D element in um2 and um). At tt
-* the lower diode puts 49 fF on the pad at 0 V and the upper 21 fF at 1.8 V reverse.
-* The rail clamp is the pad ring's.
+* 72 um and 34 um2 (area and perim reach the kit's D element in um2 and um). The
+* lower diode puts 49 fF on the pad at 0 V and the upper 21 fF at 1.8 V reverse
+* (operating point of the lna_sp deck at tt). The rail clamp is the pad ring's.
 XDesd_up rf_in vdd sky130_fd_pr__diode_pd2nw_05v5 area=34 perim=72
 XDesd_down vss rf_in sky130_fd_pr__diode_pw2nd_05v5 area=34 perim=72
 
