@@ -13,7 +13,7 @@ Xdut rf_in lo_p lo_n if_p if_n vss vss vss vss vss vss vss vss vss cmp bias_read
 .control
 op
 * The source coil's series resistor carries the whole drain current at DC.
-let i_lna_ma = v(xdut.xcoil.loss, vss)/2.213*1e3
+let i_lna_ma = v(xdut.xcoil.loss, vss)/3.848*1e3
 let idd_ma = -i(vdd)*1e3
 print i_lna_ma idd_ma
 .endc
