@@ -24,10 +24,10 @@ from promixcal.spice import Session, SpiceError
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 QUIET_DBM = -50.0
 LOUD_DBM = -30.0
-# The IF amplifier's swept curve ends near 0.84 V across the mix nodes at ss_hot,
-# which the model's mix voltage passes before -10 dBm, so its curve stops at -20.
-CURVE_DBM = range(-50, -19)
-RF_LEVELS_DBM = (-50, -30, -25, -20, -17, -14, -10)
+# The RF levels stop at -25 dBm, because past it the pad swings the lower pad
+# diode into forward bias, where ngspice-45's diode stops the transient.
+CURVE_DBM = range(-50, -24)
+RF_LEVELS_DBM = (-50, -40, -35, -30, -28, -26, -25)
 LO_AMPLITUDE = 0.503
 
 # QUAD RUNS
