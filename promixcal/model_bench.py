@@ -1,8 +1,9 @@
 """The receive chain's model at one corner: stage figures from block runs, then the chain on transistors to compare.
 
-Every deck runs in one ngspice session. The quad deck holds the core alone,
-driven by an RF current, the block deck the frontend's blocks with current
-probes, and the chain deck is conv's chain. With --gain only the stage runs
+Every deck runs in one ngspice session. The quad deck holds the transformer
+and core, its primary driven by an RF current beside the silent LNA, the
+block deck the frontend's blocks with current probes, and the chain deck is
+conv's chain. With --gain only the stage runs
 that the small-signal gain and noise need are made.
 """
 import argparse
@@ -121,40 +122,45 @@ def complex_vector(session, name):
 
 
 class Quad:
-    """The core alone with the LO running, its quad driven by a differential RF current."""
+    """The transformer and core with the LO running, the primary driven by an RF current."""
 
     def __init__(self, session, nodes):
         self.session = session
         self.nodes = nodes
         session.command(f"save v({nodes['mix_p']}) v({nodes['mix_n']}) v({nodes['gate_p']}) v({nodes['gate_n']}) "
-                        "v(if_p) v(if_n)")
+                        "v(if_p) v(if_n) i(vprimary)")
 
     def run(self, drive, inject):
-        """Mix and IF phasors at the IF and the gates' LO phasor."""
+        """Mix and IF phasors at the IF, the gates' LO phasor and the primary's RF current."""
         self.session.alter(drive=drive, lo=LO_AMPLITUDE, inject=inject)
         self.session.command(f"tran 10p {QUAD_RUN:g} 0 10p")
         time = self.session.vector("time")
         start, stop = QUAD_WINDOW
         mix, gate = (self.difference(self.nodes[f"{name}_p"], self.nodes[f"{name}_n"]) for name in ("mix", "gate"))
         output = self.difference("if_p", "if_n")
+        primary = self.session.vector("i(vprimary)")
         self.session.command("destroy all")
         return (phasor(time, mix, IF_HZ, start, stop, (0.0, -IF_HZ)),
                 phasor(time, output, IF_HZ, start, stop, (0.0, -IF_HZ)),
-                phasor(time, gate, LO_HZ, start, stop))
+                phasor(time, gate, LO_HZ, start, stop),
+                phasor(time, primary, RF_HZ, start, stop, (LO_HZ,)))
 
     def difference(self, first, second):
         return self.session.vector(f"v({first})") - self.session.vector(f"v({second})")
 
     def injected(self):
         """Loads and IF gain from the IF current alone, and the LO on the gates."""
-        mix, output, gate = self.run(0, INJECT)
+        mix, output, gate, _ = self.run(0, INJECT)
         if abs(mix) == 0:
             raise MeasureError("the IF current put nothing across the loads")
         return {"load_ohm": abs(mix) / INJECT, "if_gain": abs(output / mix), "lo_gate_v": abs(gate)}
 
-    def driven(self, secondary_amps):
-        """IF across the loads from an RF current alone."""
-        return self.run(secondary_amps, 0)[0]
+    def driven(self, primary_amps):
+        """IF across the loads and the primary's current, from an RF current into the primary alone."""
+        mix, _, _, primary = self.run(primary_amps, 0)
+        if abs(primary) == 0:
+            raise MeasureError("the RF drive put no current into the primary")
+        return mix, primary
 
 
 class Blocks:
@@ -271,9 +277,11 @@ def stage_figures(session, folder, nodes, compression):
 
     # QUAD DRIVEN AT -50 DBM
     # The circuit is loaded again, because the drive's size comes from the held .ac.
-    secondary = held["signal_gm"] * held["signal_transfer"] * matched_input(QUIET_DBM)
+    # The secondary current that the commutation stands on is the held transfer's
+    # share of the primary current that the drive sets up.
     session.command(f"source {quad_deck}")
-    mix = Quad(session, nodes).driven(secondary)
+    mix, primary = Quad(session, nodes).driven(held["signal_gm"] * matched_input(QUIET_DBM))
+    secondary = held["signal_transfer"] * abs(primary)
 
     # MODEL
     chain = Chain(transconductance=held["signal_gm"], transfer=held["signal_transfer"],
@@ -293,6 +301,7 @@ def stage_figures(session, folder, nodes, compression):
         "if_gain": chain.if_gain,
         "lo_gate_v": hold,
         "quad_drive_ua": secondary * 1e6,
+        "primary_drive_ua": abs(primary) * 1e6,
         "rf_nf_db": 10 * math.log10(1 + held["signal_noise"] / source),
         "if_noise_nv": math.sqrt(held["if_noise"]) * 1e9,
         "nf_db": noise_figure,
@@ -329,7 +338,7 @@ def measure(session, folder, compare=True):
         "ip1db_dbm": p1db,
     })
     stages = ("lna_gm_ms", "transformer_transfer", "commutation", "load_ohm", "if_gain", "lo_gate_v",
-              "quad_drive_ua")
+              "quad_drive_ua", "primary_drive_ua")
     record = {"corner": os.environ.get("SIGNOFF_CORNER", ""),
               "stages": {name: figures[name] for name in stages},
               "rf_levels": chain.rf_levels,

@@ -62,6 +62,8 @@ MIX_P = f"v({NODES['mix_p']})"
 LOAD = 1362.0
 IF_GAIN = 1.57
 GATE = 0.94
+SHARE = 0.8                    # primary current per drive current
+TRANSFER = 0.075               # secondary current per primary current
 
 
 class Recorded:
@@ -85,13 +87,15 @@ class Recorded:
     def records(self, drive, lo, inject):
         time = np.arange(int(model_bench.QUAD_RUN * LO_HZ * 200)) / (LO_HZ * 200)
         lo_phase = 2 * math.pi * LO_HZ * time
-        secondary = drive * np.cos(2 * math.pi * RF_HZ * time + 0.3)
+        primary = SHARE * drive * np.cos(2 * math.pi * RF_HZ * time + 0.3)
+        secondary = TRANSFER * primary
         mix = LOAD * (self.switching(np.cos(lo_phase)) * secondary + inject * np.sin(2 * math.pi * IF_HZ * time))
         mix = mix + 0.02 + 1e-3 * np.cos(2 * lo_phase)
         gate = GATE * np.cos(lo_phase)
         vectors = {"time": time, "v(if_p)": IF_GAIN * mix / 2, "v(if_n)": -IF_GAIN * mix / 2,
                    f"v({NODES['mix_p']})": 0.9 + mix / 2, f"v({NODES['mix_n']})": 0.9 - mix / 2,
-                   f"v({NODES['gate_p']})": 0.6 + gate / 2, f"v({NODES['gate_n']})": 0.6 - gate / 2}
+                   f"v({NODES['gate_p']})": 0.6 + gate / 2, f"v({NODES['gate_n']})": 0.6 - gate / 2,
+                   "i(vprimary)": primary + 1e-3 * SHARE * drive * np.cos(lo_phase)}
         for name, change in self.garble.items():
             if change is None:
                 del vectors[name]
@@ -105,10 +109,11 @@ class Recorded:
         return self.vectors[name]
 
 
-def quad_factor(session, drive=15e-6):
+def quad_factor(session, drive=200e-6):
     quad = model_bench.Quad(session, NODES)
     running = quad.injected()
-    return running, commutation_factor(quad.driven(drive), running["load_ohm"], drive)
+    mix, primary = quad.driven(drive)
+    return running, commutation_factor(mix, running["load_ohm"], TRANSFER * abs(primary))
 
 
 def test_quad_run_reads_the_loads_if_gain_and_gate_swing():
@@ -131,8 +136,21 @@ def test_drive_other_than_the_deck_ran_moves_the_factor():
     session = Recorded()
     quad = model_bench.Quad(session, NODES)
     running = quad.injected()
-    mix = quad.driven(15e-6)
-    assert commutation_factor(mix, running["load_ohm"], 30e-6) == pytest.approx(1 / math.pi, rel=2e-3)
+    mix, primary = quad.driven(200e-6)
+    assert commutation_factor(mix, running["load_ohm"], 2 * TRANSFER * abs(primary)) == pytest.approx(
+        1 / math.pi, rel=2e-3)
+
+
+def test_primary_current_is_read_beside_the_lo():
+    # the primary's own share of the drive, with the LO's feedthrough 5 MHz away left out
+    _, primary = model_bench.Quad(Recorded(), NODES).driven(200e-6)
+    assert abs(primary) == pytest.approx(SHARE * 200e-6, rel=2e-3)
+
+
+def test_drive_that_reaches_no_primary_fails():
+    silent = {"i(vprimary)": np.zeros_like}
+    with pytest.raises(MeasureError):
+        model_bench.Quad(Recorded(garble=silent), NODES).driven(200e-6)
 
 
 @pytest.mark.parametrize("garble", [{"v(if_n)": None}, {"time": lambda time: time[:3]},
@@ -148,8 +166,9 @@ def test_quad_without_if_across_the_loads_fails():
         model_bench.Quad(Recorded(garble=flat), NODES).injected()
 
 
-def test_quad_deck_drives_the_core_alone():
+def test_quad_deck_drives_the_primary_beside_a_silent_lna():
     text = open(f"{model_bench.ROOT}/benches/model_quad.spice").read().lower()
-    assert "irf sec_n sec_p dc 0 sin(0 {drive} 2.45e9)" in text
-    assert not any(line.startswith(("xxfmr", "ktransformer")) for line in text.splitlines())
-    assert "xlna rf_in vdd source ib_lna" in text
+    assert "irf vdd lna_out dc 0 sin(0 {drive} 2.45e9)" in text
+    assert "xxfmr primary vdd sec_p ct sec_n transformer" in text
+    assert "xrf rf_board rf_source amplitude=0" in text
+    assert "xlna rf_in lna_out source ib_lna" in text
