@@ -111,9 +111,10 @@ band: rtl extracted
 	signoff sim $(CONFIG) lna_sp -j $(JOBS) --out build/records/lna_sp
 	signoff sim $(CONFIG) lna_noise -j $(JOBS) --out build/records/lna_noise
 
-# The chain at tt from -50 to -10 dBm, and the model beside it. rf_oc is the
-# source's open-circuit peak, 2 mV at -50 dBm.
-LEVELS = 2.000e-3,6.325e-3,20.00e-3,31.70e-3,50.24e-3,63.25e-3,79.62e-3,100.2e-3,126.2e-3,158.9e-3,200.0e-3
+# The chain at tt from -50 to -25 dBm, and the model beside it. rf_oc is the
+# source's open-circuit peak, 2 mV at -50 dBm. Past -25 dBm the pad swings its
+# lower diode into forward bias, where ngspice-45's diode stops the transient.
+LEVELS = 2.000e-3,6.325e-3,11.25e-3,20.00e-3,25.18e-3,31.70e-3,35.57e-3
 
 compression: rtl extracted
 	rm -rf build/records/compression build/records/model
