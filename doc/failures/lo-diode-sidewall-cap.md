@@ -18,7 +18,19 @@ ideal 1.8 V and a pw2nd to it from ground. Either diode alone runs, and so
 does the pair at 10 um2 each. rf_in sees only millivolts at -50 dBm. The
 compression record, which drives it up to 200 mV open circuit, was not run.
 
-Not fixed. The diodes are drawn and match, but every bench that runs the LO
-(conv, trim, cal, cal_neg, cal_die, whole, model, model_offset) needs a way
-round the simulator before the core with these diodes can be simulated in
-them.
+A pad bias was tried next, so that the LO would swing the pads about a DC
+level where neither diode is forward biased. It does not help: in single
+diode decks at tt, pw2nd stops the transient once it is forward biased past
+0.1 V, and pd2nw stops some transients, even with no signal at all, once its
+reverse bias falls below 0.8 to 1.1 V. A whole LO run (conv, 100 ns) went
+through with the LO sources at 0.45 V DC at the four locked corners, and
+stopped at 0.40 V at tt and at 0.55 V at ss_hot and ss_cold, so a 1 V swing
+fits only a window of about 0.1 V that moves with the corner.
+
+Fix, as far as the simulator allows: the LO pad diodes are drawn and signed
+off as a cell of their own (lo_pads), with an .ac row on their loading of
+the LO, and the front end's benches run without them. The core is drawn
+without them again. rf_in keeps its diodes, which a -50 dBm tone leaves near
+zero bias; the model's RF levels and the compression record stop at
+-25 dBm, because a louder tone swings the pad past 0.1 V. The LO pad diodes
+stay on the pending list with a reason that starts with "tool:".
