@@ -131,7 +131,27 @@ def offsets(root, target):
     plt.close(figure)
 
 
-PLOTS = ("calibration", "trim", "band", "compression", "offsets")
+# STABILITY
+
+def stability(spec, target):
+    table = read_table(os.path.join(spec, "lna_stability", "tt", "lna_stability.dat"))
+    frequency = column(table, "frequency") / 1e9
+    figure, axis = plt.subplots(figsize=(6, 3.2))
+    axis.semilogx(frequency, column(table, "mu"), label="mu", linewidth=1)
+    axis.semilogx(frequency, column(table, "k"), label="K", linewidth=1)
+    axis.axhline(1, color="0.5", linestyle="--", linewidth=1)
+    axis.set_yscale("log")
+    axis.set_xlabel("frequency (GHz)")
+    axis.set_ylabel("stability factor")
+    axis.set_title("LNA with its package at tt, board side of Lg to the secondary", fontsize=9)
+    axis.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(target, dpi=80)
+    plt.close(figure)
+
+
+PLOTS = ("calibration", "trim", "band", "compression", "offsets", "stability")
+SIGNOFF_PLOTS = ("calibration", "stability")
 
 
 def main(argv=None):
@@ -144,7 +164,7 @@ def main(argv=None):
     os.makedirs(arguments.out, exist_ok=True)
     try:
         for name in arguments.plots:
-            source = arguments.spec if name == "calibration" else arguments.records
+            source = arguments.spec if name in SIGNOFF_PLOTS else arguments.records
             globals()[name](source, os.path.join(arguments.out, f"{name}.png"))
     except MeasureError as error:
         print(f"plots: {error}", file=sys.stderr)
