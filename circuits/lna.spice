@@ -15,9 +15,11 @@ XRbias mirror gate vss sky130_fd_pr__res_high_po w=1 l=60 ; 20 kohm keeps its no
 
 * BIAS MIRROR
 * XRreplica makes up for the source coil's 3.85 ohm, which M1 carries at DC and
-* the replica does not, and sets M1 back to 4.5 mA at tt.
+* the replica does not, and sets M1 back to 4.5 mA at tt. It and XRdamp are
+* 0.51 um long, the shortest body that Magic's DRC takes: it counts 0.08 um at
+* each end into the heads and wants 0.35 um left between them.
 XMreplica ib_lna ib_lna replica_source vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 ; two of M1's 5 um fingers at its current density
-XRreplica replica_source vss vss sky130_fd_pr__res_high_po w=5.73 l=0.5 m=4 ; 25 ohm
+XRreplica replica_source vss vss sky130_fd_pr__res_high_po w=5.73 l=0.51 m=4 ; 25 ohm
 XCmirror ib_lna vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=1
 XRfilter ib_lna mirror vss sky130_fd_pr__res_high_po w=1 l=30
 XCfilter mirror vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=1
@@ -47,5 +49,5 @@ XRprimary lna_out vdd vss sky130_fd_pr__res_high_po w=5.73 l=1.19 ; 140 ohm
 * damps it.
 XCdecap vss vdd vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=1 m=316 mult=316 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 50 pF
 XCdamp vss damp vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 nf=1 m=158 mult=158 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 50 pF
-XRdamp vdd damp vss sky130_fd_pr__res_high_po w=5.73 l=0.5 m=24
+XRdamp vdd damp vss sky130_fd_pr__res_high_po w=5.73 l=0.51 m=24
 .ends lna

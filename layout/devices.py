@@ -154,16 +154,21 @@ def mos(canvas, x, y, w, l, nf, kind="n", gate="top"):
             "box": (x, y, x + length, y + w)}
 
 
-def tap(canvas, x0, y0, x1, y1, kind="p"):
-    """A substrate (p) or well (n) tap with contacts up to met1. Short side at least 0.17."""
+def tap(canvas, x0, y0, x1, y1, kind="p", inset=0.06):
+    """A substrate (p) or well (n) tap with contacts up to met1. Short side at least 0.17.
+
+    inset keeps the mcon array off the long ends, where a tap that butts on
+    another one would bring their cuts closer than 0.19.
+    """
     canvas.box("tap", x0, y0, x1, y1)
     canvas.box("psdm" if kind == "p" else "nsdm", x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
     if x1 - x0 >= y1 - y0:
         canvas.cuts("licon", x0 + 0.12, y0, x1 - 0.12, y1, LICON, 0.17)
+        canvas.cuts("mcon", x0 + inset, y0 + 0.06, x1 - inset, y1 - 0.06, 0.17, 0.19)
     else:
         canvas.cuts("licon", x0, y0 + 0.12, x1, y1 - 0.12, LICON, 0.17)
+        canvas.cuts("mcon", x0 + 0.06, y0 + inset, x1 - 0.06, y1 - inset, 0.17, 0.19)
     canvas.box("li", x0, y0, x1, y1)
-    canvas.cuts("mcon", x0 + 0.06, y0 + 0.06, x1 - 0.06, y1 - 0.06, 0.17, 0.19)
     canvas.box("met1", x0, y0, x1, y1)
 
 
@@ -265,14 +270,19 @@ def diode(canvas, x, y, width, length, fingers, kind, lead, reach):
     pitch = width + 2 * DIODE_GAP + DIODE_RING
     east = x + DIODE_RING + fingers * pitch
     north = y + 2 * (DIODE_RING + DIODE_GAP) + length
-    ring(canvas, x, y, east, north, DIODE_RING, ring_kind)
+    # ring sides and the taps between strips butt on its long sides
+    tap(canvas, x, y, east, y + DIODE_RING, ring_kind)
+    tap(canvas, x, north - DIODE_RING, east, north, ring_kind)
+    for side in (x, east - DIODE_RING):
+        tap(canvas, side, y + DIODE_RING, side + DIODE_RING, north - DIODE_RING, ring_kind, inset=0.2)
     if kind == "pd2nw":
         canvas.box("nwell", x - 0.18, y - 0.18, east + 0.18, north + 0.18)
     bottom = y + DIODE_RING + DIODE_GAP
     for index in range(fingers):
         left = x + DIODE_RING + DIODE_GAP + index * pitch
         if index:
-            tap(canvas, left - DIODE_GAP - DIODE_RING, y + DIODE_RING, left - DIODE_GAP, north - DIODE_RING, ring_kind)
+            tap(canvas, left - DIODE_GAP - DIODE_RING, y + DIODE_RING, left - DIODE_GAP, north - DIODE_RING, ring_kind,
+                inset=0.2)
         right, top = left + width, bottom + length
         canvas.box("diff", left, bottom, right, top)
         canvas.box("diode", left, bottom, right, top)

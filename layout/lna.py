@@ -6,31 +6,33 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import klayout.db as db
 
-from devices import LICON, SD_END, SD_INNER, Canvas, mos, pad_diodes, res_high_po, ring, tap
+from devices import HEAD, LICON, SD_END, SD_INNER, Canvas, mos, pad_diodes, res_high_po, ring, tap
 from quad import hline, stack, vline
 
 # DEVICE SIZES
 # The values of the LNA's schematic. A retune of lna.spice is an edit of these
 # numbers and nothing else: every place below is computed from them.
-ESD_UP = (40.0, 120.0, 4)      # pd2nw rf_in to vdd, area um2, perimeter um, strips
-ESD_DOWN = (40.0, 120.0, 4)    # pw2nd vss to rf_in
+ESD_UP = (34.0, 72.0, 2)       # pd2nw rf_in to vdd, area um2, perimeter um, strips
+ESD_DOWN = (34.0, 72.0, 2)     # pw2nd vss to rf_in
 CIN = (50.0, 50.0)             # MIM w, l in um
-CEX = (15.8, 15.8)
-CTUNE = (34.64, 34.64)
+CEX = (6.0, 6.0)
+CTUNE = (41.5, 41.5)
 CCASCODE = (30.0, 30.0)
 CMIRROR = (20.0, 20.0)
 CFILTER = (20.0, 20.0)
 RBIAS = (1.0, 60.0)            # res_high_po w, l in um
 RFILTER = (1.0, 30.0)
 RCASCODE = (1.0, 15.0)
+RPRIMARY = (5.73, 1.19)
+RREPLICA = (5.73, 0.51, 4)     # w, l, strips in parallel
+RDAMP = (5.73, 0.51, 24)
 FINGER_W = 5.0                 # M1, M2 and the replica
 GATE_L = 0.15
 AMP_FINGERS = 30               # of M1, and as many of M2
 REPLICA_FINGERS = 2            # half at each end of M1's row
-DECAP_W = 10.0
-DECAP_L = 4.0
-DECAP_FINGERS = 180
-DECAP_ROW = 30                 # fingers in one row of the decoupling
+DECAP = (10.0, 2.0, 316)       # nfet w, l, fingers; gate on vdd
+DAMP = (10.0, 4.0, 158)        # gate on damp, behind RDAMP
+DECAP_ROWS = 6
 
 # FLOORPLAN
 RAIL = 2.0                     # vss along the south edge, vdd along the north, met1 and met2
@@ -42,7 +44,10 @@ GATE_WIDTH = 1.0
 REPLICA_GAP = 0.6              # replica diffusion to M1's
 RING_GAP = 0.3                 # gate bar or diffusion to the tap ring
 BAR_OFFSET = 0.57              # gate bar centre past the diffusion
+REPLICA_LINE = 3.3             # replica_source on met3 across the row, between the source and drain straps
+SPINE_OFFSET = 1.2             # ib_lna spines outside the ring
 TO_CAPS = 2.6                  # ring to the MIMs above it, clear of capm.11 at the via stacks
+RES_GAP = 1.3                  # between poly resistor strips, rpm 0.84 apart, and from a strip to a spine
 
 # Buses over the cascode row, from its diffusion's lower edge
 SOURCE_BUS = (0.2, 1.4)
@@ -151,6 +156,8 @@ def cascode_row(canvas, x, y):
         for cx in drains:
             canvas.box("met1", cx - 0.115, gate[1], cx + 0.115, y + 0.01)
             canvas.box("met1", min(cx - 0.115, gate[0]), gate[1], max(cx + 0.115, gate[2]), gate[3])
+        for cx in sources:
+            stack(canvas, "met1", "met3", cx, y + REPLICA_LINE)
         replicas.append({"drains": drains, "sources": sources, "box": (left, y, left + width, y + FINGER_W)})
     canvas.box("nsdm", x - REPLICA_GAP - width - 0.125, y - 0.125,
                x + length + REPLICA_GAP + width + 0.125, y + FINGER_W + 0.125)
@@ -159,35 +166,69 @@ def cascode_row(canvas, x, y):
 
 # DECOUPLING
 
-def decoupling(canvas, x, y):
-    """Rows of nfet fingers with their gates on vdd and every strip on vss, a p tap under each row.
+def finger_rows(fingers, l):
+    """Fingers in each of DECAP_ROWS rows, and the length of the longest row."""
+    per_row = math.ceil(fingers / DECAP_ROWS)
+    counts = [min(per_row, fingers - row * per_row) for row in range(DECAP_ROWS)]
+    return counts, 2 * SD_END + per_row * l + (per_row - 1) * SD_INNER
 
-    The vdd spine runs up the west side, next to the primary's terminals, and
-    the vss spine down the east side. Returns both spines on met2 and the top
-    of the block.
+
+def decoupling(canvas, x, y):
+    """Rows of nfet fingers with every strip on vss and a p tap under each row.
+
+    Each row holds a decap device, gates on the vdd spine at the west, and a
+    damp device, gates on the damp spine at the east, with the vss spine
+    between them. RDAMP stands in one row above, from the damp bus to the
+    north rail. Returns the spines on met2, the resistors' top heads and the
+    top and east edges of the block.
     """
-    rows = math.ceil(DECAP_FINGERS / DECAP_ROW)
-    pitch = DECAP_W + 0.485 + 0.3 + 0.34 + 0.35
-    longest = 2 * SD_END + DECAP_ROW * DECAP_L + (DECAP_ROW - 1) * SD_INNER
+    w, decap_l, decap_fingers = DECAP
+    damp_w, damp_l, damp_fingers = DAMP
+    decap_counts, decap_length = finger_rows(decap_fingers, decap_l)
+    damp_counts, damp_length = finger_rows(damp_fingers, damp_l)
+    pitch = w + 0.485 + 0.3 + 0.34 + 0.35
     vdd_x = x - 2.0
-    vss_x = x + longest + 1.0
-    for row in range(rows + 1):
+    vss_x = x + decap_length + 1.0
+    damp_x = vss_x + 2.0
+    spine_x = damp_x + damp_length + 1.0
+    tap_right = damp_x + damp_length + 0.5
+    for row in range(DECAP_ROWS + 1):
         tap_y = y + row * pitch
-        tap(canvas, x - 0.5, tap_y, vss_x + 1.0, tap_y + 0.34)
+        tap(canvas, x - 0.5, tap_y, tap_right, tap_y + 0.34)
         canvas.via("met1", "met2", vss_x, tap_y, vss_x + 1.0, tap_y + 0.34)
-    for row in range(rows):
-        count = min(DECAP_ROW, DECAP_FINGERS - row * DECAP_ROW)
+    for row in range(DECAP_ROWS):
         row_y = y + row * pitch + 0.34 + 0.35
-        device = mos(canvas, x, row_y, DECAP_W, DECAP_L, count, "n", gate="top")
-        middle = row_y + DECAP_W / 2
-        for cx in device["strips"]:
+        middle = row_y + w / 2
+        decap = mos(canvas, x, row_y, w, decap_l, decap_counts[row], "n", gate="top")
+        damp = mos(canvas, damp_x, row_y, damp_w, damp_l, damp_counts[row], "n", gate="top")
+        strips = decap["strips"] + damp["strips"]
+        for cx in strips:
             canvas.via("met1", "met2", cx - 0.16, middle - 0.5, cx + 0.16, middle + 0.5)
-        canvas.box("met2", device["strips"][0] - 0.16, middle - 0.5, vss_x + 1.0, middle + 0.5)
-        gate = device["bars"][0]
+        canvas.box("met2", strips[0] - 0.16, middle - 0.5, strips[-1] + 0.16, middle + 0.5)
+        gate = decap["bars"][0]
         canvas.box("met1", vdd_x, gate[1], gate[2], gate[3])
         canvas.via("met1", "met2", vdd_x, gate[1], vdd_x + 1.0, gate[3])
-    top = y + rows * pitch + 0.34
-    return {"vdd": (vdd_x, vdd_x + 1.0), "vss": (vss_x, vss_x + 1.0), "top": top, "east": vss_x + 1.0}
+        gate = damp["bars"][0]
+        canvas.box("met1", gate[0], gate[1], spine_x + 1.0, gate[3])
+        canvas.via("met1", "met2", spine_x, gate[1], spine_x + 1.0, gate[3])
+    taps_top = y + DECAP_ROWS * pitch + 0.34
+
+    # damping resistor, its strips right-aligned to the damp spine
+    res_w, res_l, count = RDAMP
+    res_y = taps_top + 1.0
+    heads = []
+    right = spine_x - 1.0
+    for index in range(count):
+        strip_x = right - (count - index) * (res_w + RES_GAP) + RES_GAP
+        heads.append(res_high_po(canvas, strip_x, res_y, res_w, res_l))
+    low, high = heads[0]["bottom"], heads[-1]["bottom"]
+    bus = (low[1] + 0.3, low[3] - 0.3)
+    for head in heads:
+        canvas.via("met1", "met2", head["bottom"][0] + 0.3, bus[0], head["bottom"][2] - 0.3, bus[1])
+    canvas.box("met2", low[0] + 0.3, bus[0], spine_x + 1.0, bus[1])
+    canvas.box("met2", spine_x, y + 0.34 + 0.35, spine_x + 1.0, bus[1])
+    return {"vdd": (vdd_x, vdd_x + 1.0), "vss": (vss_x, vss_x + 1.0), "taps_top": taps_top,
+            "top": heads[0]["box"][3], "heads": [head["top"] for head in heads], "east": spine_x + 1.0}
 
 
 # PLACEMENT
@@ -228,13 +269,15 @@ def draw(layout):
     replica_width = 2 * SD_END + half * GATE_L + (half - 1) * SD_INNER
     row_span = row_length + 2 * (REPLICA_GAP + replica_width)
     caps_width = CCASCODE[0] + CTUNE[0] + CAP_GAP + 0.4
+    res_w, res_l, res_count = RREPLICA
+    replica_side = (res_count // 2) * (res_w + RES_GAP) + SPINE_OFFSET + 0.25 + RES_GAP
     amp_x = snap(rcascode_x + RCASCODE[0] + COLUMN_GAP + 2.0)
-    amp_width = max(row_span + 6.0, caps_width, CEX[0] + 10.0)
+    amp_width = max(row_span + 2.0 + 2 * replica_side + 2.0, caps_width, CEX[0] + 10.0)
     centre = snap(amp_x + amp_width / 2)
 
     cex_y = IB_Y + 1.8
     cex = plate(canvas, snap(centre - CEX[0] / 2), cex_y, *CEX)
-    collector = (cex["plate"][3], cex["plate"][3] + 1.0)
+    collector = (cex["plate"][3] + 1.4, cex["plate"][3] + 2.4)
     gate_y = snap(collector[1] + 0.3 + GATE_WIDTH / 2 + 0.2)
     ring_bottom = snap(gate_y + GATE_WIDTH / 2 + 0.5)
     row_y = snap(ring_bottom + 0.34 + RING_GAP + BAR_OFFSET + 0.19)
@@ -245,6 +288,29 @@ def draw(layout):
     ring_right = snap(row_x + row_length + REPLICA_GAP + replica_width + 1.0)
     ring(canvas, ring_left, ring_bottom, ring_right, ring_top)
 
+    # REPLICA RESISTOR
+    # Half the strips on each side of the ring, beyond the ib_lna spines. The
+    # lower heads join the ring on met1, the upper ones the replica's sources
+    # on a met3 line across the row.
+    line_y = row_y + REPLICA_LINE
+    strip_y = snap(line_y - 2 * HEAD - res_l + 0.6)
+    replica_heads = []
+    for side, edge in ((-1, ring_left - SPINE_OFFSET - 0.25 - RES_GAP), (1, ring_right + SPINE_OFFSET + 0.25 + RES_GAP)):
+        for index in range(res_count // 2):
+            offset = index * (res_w + RES_GAP)
+            strip_x = snap(edge - offset - res_w if side < 0 else edge + offset)
+            strip = res_high_po(canvas, strip_x, strip_y, res_w, res_l)
+            low, high = strip["bottom"], strip["top"]
+            link = (low[1] + 0.3, low[3] - 0.3)
+            if side < 0:
+                canvas.box("met1", low[0], link[0], ring_left + 0.34, link[1])
+            else:
+                canvas.box("met1", ring_right - 0.34, link[0], low[2], link[1])
+            head_x = snap((high[0] + high[2]) / 2)
+            stack(canvas, "met1", "met3", head_x, line_y)
+            replica_heads.append(head_x)
+    hline(canvas, "met3", min(replica_heads) - 0.3, max(replica_heads) + 0.3, line_y, 0.5)
+
     caps_y = snap(ring_top + TO_CAPS)
     ccascode_x = snap(centre - caps_width / 2 + 0.2)
     ccascode = plate(canvas, ccascode_x, caps_y, *CCASCODE)
@@ -253,12 +319,19 @@ def draw(layout):
     rcascode = res_high_po(canvas, rcascode_x, max(caps_y, rfilter["box"][3] + 1.0), RCASCODE[0], RCASCODE[1])
     amp_right = max(amp_x + amp_width, ctune["plate"][2])
 
+    # PRIMARY RESISTOR
+    # Above Ctune, west of the lna_out line: the upper head reaches the vdd
+    # rail on met1, the lower one the line on met4.
+    out_x = snap(ctune_x + CTUNE[0] / 2)
+    primary_x = snap(out_x - RF_WIDTH / 2 - RES_GAP - RPRIMARY[0])
+    primary = res_high_po(canvas, primary_x, snap(ctune["plate"][3] + RES_GAP), *RPRIMARY)
+
     # DECOUPLING
     decap_x = snap(amp_right + COLUMN_GAP + 3.0)
     decap = decoupling(canvas, decap_x, RAIL + 1.0)
 
     # SIZE
-    height = snap(max(cin["plate"][3], ctune["plate"][3], ccascode["plate"][3], rbias["box"][3],
+    height = snap(max(cin["plate"][3], primary["box"][3], ccascode["plate"][3], rbias["box"][3],
                       rcascode["box"][3], decap["top"], RAIL + 2.0 + diode_height) + 2.0 + RAIL)
     width = snap(decap["east"] + 1.5)
     for metal in ("met1", "met2"):
@@ -304,6 +377,10 @@ def draw(layout):
         vline(canvas, "met3", cx, collector[0], row_y + sum(SOURCE_BUS) / 2 + 0.2, 0.4)
     strips = row["strips"]["source"]
     canvas.box("met3", strips[0] - 0.2, collector[0], strips[-1] + 0.2, collector[1])
+    # Cex's plate hangs from the collector by a narrow neck: a plate wider than
+    # 3 um that touched the collector would put the straps' feet inside its
+    # 0.4 um halo (met3.3c).
+    canvas.box("met3", centre - 0.5, cex["plate"][3] - 0.1, centre + 0.5, collector[0] + 0.1)
     canvas.box("met3", centre - RF_WIDTH / 2, 0, centre + RF_WIDTH / 2, cex["plate"][1] + 0.5)
     pins.append(("met3", "source", (centre - RF_WIDTH / 2, 0, centre + RF_WIDTH / 2, 1.0)))
 
@@ -319,8 +396,13 @@ def draw(layout):
         if cx > tune_top[0] + 0.5:
             stack(canvas, "met3", "met4", cx, drain_y)
             vline(canvas, "met4", cx, drain_y, tune_top[1] + 0.5, 0.55)
-    out_x = snap((tune_top[0] + tune_top[2]) / 2)
     vline(canvas, "met4", out_x, tune_top[3] - 0.5, height, RF_WIDTH)
+    head = primary["bottom"]
+    head_y = snap((head[1] + head[3]) / 2)
+    stack(canvas, "met1", "met4", (head[0] + head[2]) / 2, head_y)
+    hline(canvas, "met4", (head[0] + head[2]) / 2, out_x, head_y, 1.0)
+    head = primary["top"]
+    canvas.box("met1", head[0], head[1], head[2], height)
     pins.append(("met4", "lna_out", (out_x - RF_WIDTH / 2, height - 1.0, out_x + RF_WIDTH / 2, height)))
     # Ctune's bottom plate to vdd
     plate_box = ctune["plate"]
@@ -358,19 +440,19 @@ def draw(layout):
         canvas.box("met3", x0, 0.2, x0 + 3.0, y0 + 0.5)
         canvas.via("met2", "met3", x0, 0.2, x0 + 3.0, RAIL - 0.2)
     # the decoupling's spines
-    canvas.box("met2", decap["vss"][0], 0, decap["vss"][1], decap["top"])
+    canvas.box("met2", decap["vss"][0], 0, decap["vss"][1], decap["taps_top"])
     canvas.box("met2", decap["vdd"][0], RAIL + 2.0, decap["vdd"][1], height)
+    for head in decap["heads"]:
+        canvas.box("met1", head[0], head[1], head[2], height)
 
     # IB_LNA
-    spine = snap(ring_left - 1.2)
+    spine = snap(ring_left - SPINE_OFFSET)
     left, right = row["replicas"]
-    for replica, edge in ((left, spine), (right, ring_right + 1.2)):
+    for replica, edge in ((left, spine), (right, ring_right + SPINE_OFFSET)):
         for cx in replica["drains"]:
             stack(canvas, "met1", "met2", cx, row_y + FINGER_W / 2)
             hline(canvas, "met2", min(cx, edge), max(cx, edge), row_y + FINGER_W / 2, 0.5)
-        for cx in replica["sources"]:
-            canvas.box("met1", cx - 0.115, row_y + FINGER_W - 0.01, cx + 0.115, ring_top - 0.1)
-    east = ring_right + 1.2
+    east = ring_right + SPINE_OFFSET
     vline(canvas, "met2", east, IB_Y - 0.25, row_y + FINGER_W / 2 + 0.25, 0.5)
     head = rfilter["top"]
     head_y = snap((head[1] + head[3]) / 2)
