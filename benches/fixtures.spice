@@ -28,7 +28,7 @@ Rwire wire chip 0.1
 * Lg at the package's rf_in bondwire. The source resistor is noiseless,
 * because lna_noise adds its 290 K noise itself: a resistor's own
 * temperature is not held apart from the corner's here.
-.subckt rf_source lead amplitude=0 delay=0 lg=9.2n frequency=2.45e9
+.subckt rf_source lead amplitude=0 delay=0 lg=8.35n frequency=2.45e9
 Vrf open 0 dc 0 ac 1 sin(0 {amplitude} {frequency} {delay})
 Rsource open port 50 noisy=0
 Lg port lg_loss {lg}
