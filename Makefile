@@ -53,7 +53,7 @@ build/gds/core.gds: $(LAYOUT)
 	mkdir -p build/gds
 	$(PYTHON_KLAYOUT) layout/core.py $@
 
-extracted: build/extracted/core.reduced.spice build/extracted/lna.reduced.spice
+extracted: build/extracted/core.reduced.spice build/extracted/lna.reduced.spice build/extracted/lo_pads.reduced.spice
 
 build/extracted/core.spice: build/gds/core.gds circuits/core.spice circuits/quad.spice \
 		circuits/tail.spice circuits/trimdac.spice circuits/ifamp.spice circuits/comparator.spice
@@ -149,7 +149,7 @@ plots: layout
 # DRAWN LNA AND LEF ABSTRACTS
 # The LNA is drawn, extracted and reduced as the core is, and signoff/lna.toml
 # signs it off. Magic writes a LEF abstract of each drawn block from its GDS.
-.PHONY: lna-layout lna-extracted lef lna-picture
+.PHONY: lna-layout lna-extracted lef lna-picture lo-pads-layout lo-pads-extracted lo-pads-picture
 
 LNA_LAYOUT = layout/lna.py layout/devices.py layout/quad.py
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -169,7 +169,26 @@ build/extracted/lna.spice: build/gds/lna.gds circuits/lna.spice
 build/extracted/lna.reduced.spice: build/extracted/lna.spice promixcal/reduce.py
 	$(PYTHON) -m promixcal.reduce build/extracted/lna.spice $@
 
-lef: build/lef/core.lef build/lef/lna.lef
+# The LO pads' diodes are a cell of their own, which no bench of the front end
+# simulates. signoff/lo_pads.toml signs them off with their loading of the LO.
+LO_PADS_LAYOUT = layout/lo_pads.py layout/devices.py
+
+lo-pads-layout: build/gds/lo_pads.gds
+
+build/gds/lo_pads.gds: $(LO_PADS_LAYOUT)
+	mkdir -p build/gds
+	$(PYTHON_KLAYOUT) layout/lo_pads.py $@
+
+lo-pads-extracted: build/extracted/lo_pads.reduced.spice
+
+build/extracted/lo_pads.spice: build/gds/lo_pads.gds circuits/lo_pads.spice
+	grep -v '^extracted' signoff/lo_pads.toml > build/extract_lo_pads.toml
+	signoff extract build/extract_lo_pads.toml lo_pads
+
+build/extracted/lo_pads.reduced.spice: build/extracted/lo_pads.spice promixcal/reduce.py
+	$(PYTHON) -m promixcal.reduce build/extracted/lo_pads.spice $@
+
+lef: build/lef/core.lef build/lef/lna.lef build/lef/lo_pads.lef
 
 build/lef/%.lef: build/gds/%.gds layout/lef.tcl
 	mkdir -p build/lef
@@ -177,3 +196,6 @@ build/lef/%.lef: build/gds/%.gds layout/lef.tcl
 
 lna-picture: build/gds/lna.gds
 	$(PYTHON_KLAYOUT) layout/picture.py build/gds/lna.gds doc/lna_layout.png
+
+lo-pads-picture: build/gds/lo_pads.gds
+	$(PYTHON_KLAYOUT) layout/picture.py build/gds/lo_pads.gds doc/lo_pads_layout.png

@@ -10,3 +10,6 @@ place and merged cuts into longer shapes.
 
 Fix: the rings' met1 now lands on the quad's tabs and uses their vias. The
 tabs stand every 8 um, so each 15.5 um ring side always meets one.
+
+The LO pad diodes have since left the core for a cell of their own
+(lo_pads), so the core's vdd rail no longer meets them.
