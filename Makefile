@@ -73,6 +73,7 @@ JOBS ?= $(shell n=$$(nproc); [ $$n -gt 4 ] && n=4; echo $$n)
 signoff: rtl extracted lef
 	signoff run signoff/core.toml -j $(JOBS)
 	signoff run signoff/lna.toml -j $(JOBS)
+	signoff run signoff/lo_pads.toml -j $(JOBS)
 	signoff run $(CONFIG) -j $(JOBS)
 	signoff run signoff/crossings.toml -j $(JOBS)
 

@@ -20,7 +20,8 @@ earlier run of the same bench with a 250 ohm quad stand-in), rf_in's
 capacitance to vss gained 1.25 dB, all of rf_in's parasitic capacitance
 1.8 dB and all of the gate's 0.9 dB.
 
-Not fixed here: the sizes belong to the retune of the match. As a trial only
-(instance values edited in a copy of the reduced netlist, layout unchanged),
-Cex at 7 um by 7 um gave -9.12, -8.15, -9.02 and -8.31 dB at tt, ss_hot,
-ff_cold and ss_cold. Its noise figure and gain were not checked.
+Fix: the LNA was retuned behind the package (Lg, Ls, Cex, the primary) and
+drawn again, and Lg then moved once more for the extraction
+(lna-drawn-match.md). As a trial only (instance values edited in a copy of
+the reduced netlist, layout unchanged), Cex at 7 um by 7 um had given -9.12,
+-8.15, -9.02 and -8.31 dB at tt, ss_hot, ff_cold and ss_cold.
