@@ -10,6 +10,13 @@ Xtrim mix_p mix_n trim0 trim1 trim2 trim3 trim4 trim5 trim6 cmp_en ib_dac vdd vs
 Xifamp mix_p mix_n if_p if_n ib_if vdd vss ifamp
 Xcmp if_p if_n clk cmp_en cmp vdd vss comparator
 
+* LO INPUT SHUNT
+* The switches' gate charge rang the LO bondwire against C_LO in series with
+* the gate near 17 GHz, damped only by the 50 ohm source. A shunt at each pin
+* holds it and leaves the chain's gain where it was.
+XCshunt_p lo_p vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=1 ; 0.2 pF, top plate on the pin
+XCshunt_n lo_n vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=1
+
 * KICKBACK CAPACITORS
 * The comparator's input pair pulls a common-mode charge from the IF outputs at
 * every decision. Where the two outputs see unequal loads that charge turns into
