@@ -9,6 +9,7 @@ set wr_singlescale
 set wr_vecnames
 wrdata cal.dat v(if_p) v(if_n) v(en) v(done) i(vdd)
 echo "vdd $&supply" > cal.txt
+echo "pulled 0" >> cal.txt
 * the code held once done has risen, two's complement
 let half = supply/2
 let code = 0

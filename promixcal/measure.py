@@ -235,17 +235,41 @@ def core_trim(folder):
     return list(trim_figures(levels).items())
 
 
-def cal(folder):
-    settings, table, time, output = load(folder, "cal")
+def supply_current(settings, table, time, start, stop):
+    """Mean supply current and mean current into the planted pulls, in A.
+
+    A deck that plants its offset with pulls (pulled 1) must give the current
+    into each, and the supply current leaves them out.
+    """
+    if "pulled" not in settings:
+        raise MeasureError("the deck does not say whether it planted pulls")
+    supply = abs(window_mean(time, column(table, "i(vdd)"), start, stop))
+    pulls = 0.0
+    if settings["pulled"]:
+        for name in ("i(vpull_p)", "i(vpull_n)"):
+            current = window_mean(time, column(table, name), start, stop)
+            if current < 0:
+                raise MeasureError(f"{name} is {current:.4g} A, out of the pull")
+            pulls += current
+    return supply - pulls, pulls
+
+
+def calibration(settings, table, time, output):
+    """Enable and done crossings and the figures of cal."""
     supply = settings["vdd"]
     enable = crossing(time, column(table, "v(en)"), supply / 2)
     done = crossing(time, column(table, "v(done)"), supply / 2, after=enable)
     settled, final = settle_time(time, output, 1e-3)
     end = time[-1]
-    current = window_mean(time, column(table, "i(vdd)"), end - 100e-9, end)
-    return [("settle_us", (max(settled, done) - enable) * 1e6),
-            ("offset_mv", abs(final) * 1e3),
-            ("idd_ma", abs(current) * 1e3)]
+    current, pulls = supply_current(settings, table, time, end - 100e-9, end)
+    return enable, done, [("settle_us", (max(settled, done) - enable) * 1e6),
+                          ("offset_mv", abs(final) * 1e3),
+                          ("idd_ma", current * 1e3),
+                          ("pull_ma", pulls * 1e3)]
+
+
+def cal(folder):
+    return calibration(*load(folder, "cal"))[2]
 
 
 def whole(folder):

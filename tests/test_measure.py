@@ -157,18 +157,58 @@ def test_conv_end_to_end(tmp_path):
     assert dict(measure.conv(str(tmp_path)))["gain_db"] == pytest.approx(22, abs=0.05)
 
 
-def test_cal_end_to_end(tmp_path):
+def write_cal(folder, supply_a=-7.5e-3, pulls_a=None):
+    """A calibration run: done at 1.2 us, 3 mV left, and the pulls' currents when given."""
     time = np.linspace(0, 1.7e-6, 17001)
     enable, done = 313.7e-9, 1.2e-6
     output = 3e-3 + 40e-3 * np.exp(-np.clip(time - 1.0e-6, 0, None) / 5e-9)
-    write_table(tmp_path / "cal.dat", ["time", "v(if_p)", "v(if_n)", "v(en)", "v(done)", "i(vdd)"],
-                [time, 1.2 + output, np.full_like(time, 1.2), 1.8 * (time > enable),
-                 1.8 * (time > done), np.full_like(time, -7.5e-3)])
-    (tmp_path / "cal.txt").write_text("vdd 1.8\n")
+    names = ["time", "v(if_p)", "v(if_n)", "v(en)", "v(done)", "i(vdd)"]
+    columns = [time, 1.2 + output, np.full_like(time, 1.2), 1.8 * (time > enable),
+               1.8 * (time > done), np.full_like(time, supply_a)]
+    if pulls_a is not None:
+        names += ["i(vpull_p)", "i(vpull_n)"]
+        columns += [np.full_like(time, current) for current in pulls_a]
+    write_table(folder / "cal.dat", names, columns)
+    (folder / "cal.txt").write_text(f"vdd 1.8\npulled {0 if pulls_a is None else 1}\n")
+    return enable, done
+
+
+def test_cal_end_to_end(tmp_path):
+    enable, done = write_cal(tmp_path)
     values = dict(measure.cal(str(tmp_path)))
     assert values["settle_us"] == pytest.approx((done - enable) * 1e6, abs=0.01)
     assert values["offset_mv"] == pytest.approx(3, abs=0.01)
     assert values["idd_ma"] == pytest.approx(7.5, abs=0.01)
+    assert values["pull_ma"] == 0
+
+
+@pytest.mark.parametrize("pulls_a", [(0.104e-3, 0.013e-3), (0.013e-3, 0.104e-3)])
+def test_cal_supply_current_leaves_out_the_pulls(tmp_path, pulls_a):
+    # 7.617 mA from the supply, 0.117 mA of it into the pulls
+    write_cal(tmp_path, supply_a=-7.617e-3, pulls_a=pulls_a)
+    values = dict(measure.cal(str(tmp_path)))
+    assert values["idd_ma"] == pytest.approx(7.5, abs=1e-6)
+    assert values["pull_ma"] == pytest.approx(0.117, abs=1e-6)
+
+
+def test_cal_pull_current_of_the_wrong_sign_fails(tmp_path):
+    write_cal(tmp_path, supply_a=-7.617e-3, pulls_a=(-0.104e-3, 0.013e-3))
+    with pytest.raises(MeasureError):
+        measure.cal(str(tmp_path))
+
+
+def test_cal_with_pulls_but_no_pull_currents_fails(tmp_path):
+    write_cal(tmp_path)
+    (tmp_path / "cal.txt").write_text("vdd 1.8\npulled 1\n")
+    with pytest.raises(MeasureError):
+        measure.cal(str(tmp_path))
+
+
+def test_cal_that_does_not_say_whether_it_pulled_fails(tmp_path):
+    write_cal(tmp_path)
+    (tmp_path / "cal.txt").write_text("vdd 1.8\n")
+    with pytest.raises(MeasureError):
+        measure.cal(str(tmp_path))
 
 
 def test_garbled_table_fails(tmp_path):
