@@ -1,5 +1,5 @@
 * cal: self-calibration against a planted IF offset pulling if_p low, LO running, RF port in 50 ohm
-.param pull_p=10 pull_n=80
+.param pull_p=10 pull_n=80 pulses=0
 .include $ROOT/benches/calibration.spice
 
 * PLANTED OFFSET

@@ -1,4 +1,5 @@
 * cal_die: self-calibration of a mismatch die with no planted offset, and the code it keeps
+.param pulses=0
 .include $ROOT/benches/calibration.spice
 
 .control

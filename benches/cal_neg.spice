@@ -1,5 +1,5 @@
 * cal_neg: self-calibration against a planted IF offset pulling if_n low, LO running, RF port in 50 ohm
-.param pull_p=80 pull_n=10
+.param pull_p=80 pull_n=10 pulses=0
 .include $ROOT/benches/calibration.spice
 
 * PLANTED OFFSET

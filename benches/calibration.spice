@@ -3,7 +3,8 @@
 .include $ROOT/circuits/frontend.spice
 .include $ROOT/circuits/promixcal.spice
 
-* en rises off the clock grid, once the bias has settled from its operating point
+* en rises off the clock grid, once the bias has settled from its operating point.
+* The including deck sets pulses, the clock's number of periods, or 0 to run it on.
 .param enable=113.7n stop={enable+1.3u}
 .csparam supply={vdd}
 .csparam stop={stop}
@@ -13,7 +14,7 @@ Xpackage rf_board lo_p_board lo_n_board vdd_board 0 rf_in lo_p lo_n vdd vss pack
 Xrf rf_board rf_source
 Xlo lo_p_board lo_n_board lo_source
 Xload if_p if_n if_load
-Vclk clk_open 0 pulse(0 {vdd} 0 1n 1n 24n 50n)
+Vclk clk_open 0 pulse(0 {vdd} 0 1n 1n 24n 50n {pulses})
 Rclk clk_open clk 50
 Ven en_open 0 pwl(0 0 {enable} 0 {enable+1n} {vdd})
 Ren en_open en 50

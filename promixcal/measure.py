@@ -272,6 +272,46 @@ def cal(folder):
     return calibration(*load(folder, "cal"))[2]
 
 
+def held_code(table, supply, at):
+    """Trim code on the pins at a time, two's complement."""
+    bits = [np.interp(at, column(table, "time"), column(table, f"v(xdut.trim{bit})")) > supply / 2
+            for bit in range(7)]
+    return sum(1 << bit for bit in range(6) if bits[bit]) - (64 if bits[6] else 0)
+
+
+def clock_stop(folder):
+    """cal's figures, the code kept, and where the clock stopped.
+
+    clock_low_after_done_ns runs from done to the clock's last falling edge. A
+    run that stopped its clock must have done risen before that edge and must
+    leave the clock low from no later than 100 ns after done; a running clock
+    must run to the end.
+    """
+    settings, table, time, output = load(folder, "clock_stop")
+    supply = settings["vdd"]
+    _, done, figures = calibration(settings, table, time, output)
+    clock = column(table, "v(clk)")
+    high = clock > supply / 2
+    falls = np.nonzero(high[:-1] & ~high[1:])[0]
+    if len(falls) == 0:
+        raise MeasureError("the clock never fell")
+    index = falls[-1]
+    share = (clock[index] - supply / 2) / (clock[index] - clock[index + 1])
+    last_fall = time[index] + share * (time[index + 1] - time[index])
+    low = last_fall - done
+    if "stopped" not in settings:
+        raise MeasureError("the deck does not say whether it stopped the clock")
+    if settings["stopped"]:
+        if not 0 < low <= 100e-9 or high[-1]:
+            raise MeasureError(f"clock last fell {low * 1e9:.1f} ns after done, not within 100 ns")
+    elif time[-1] - last_fall > 50e-9:
+        raise MeasureError(f"the running clock stopped {(time[-1] - last_fall) * 1e9:.1f} ns before the end")
+    return figures + [("code", held_code(table, supply, time[-1])),
+                      ("code_at_done", held_code(table, supply, done + 25e-9)),
+                      ("done_us", done * 1e6),
+                      ("clock_low_after_done_ns", low * 1e9)]
+
+
 def whole(folder):
     """Gain over the last IF periods, once the search that the ramp started has ended."""
     settings, table, time, output = load(folder, "whole")
@@ -287,7 +327,8 @@ def whole(folder):
             ("done_us", done * 1e6)]
 
 
-BENCHES = {"conv": conv, "trim": trim, "core_trim": core_trim, "cal": cal, "whole": whole}
+BENCHES = {"conv": conv, "trim": trim, "core_trim": core_trim, "cal": cal, "clock_stop": clock_stop,
+           "whole": whole}
 
 
 def print_figures(bench, figures):

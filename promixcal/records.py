@@ -1,4 +1,5 @@
-"""Tables of the longer records: gain over the band, the chain's compression, 100 mismatch dies."""
+"""Tables of the longer records: gain over the band, the chain's compression, 100 mismatch dies and the clock
+stopped after done."""
 import glob
 import math
 import os
@@ -120,6 +121,26 @@ def mismatch_summary(found):
     }
 
 
+# CLOCK STOPPED AFTER DONE
+
+CLOCK_FIGURES = ("code", "offset_mv", "clock_low_after_done_ns")
+
+
+def clock_stop_rows(spec):
+    """(corner, running, stopped) at each corner, each the figures of one clock_stop run."""
+    runs = swept(spec, "clock_stop", "stopped")
+    rows = []
+    for corner in CORNERS:
+        pair = []
+        for stopped in (0.0, 1.0):
+            where = f"clock_stop at {corner} with stopped={stopped:g}"
+            if (corner, stopped) not in runs:
+                raise MeasureError(f"{where}: not run")
+            pair.append({name: figure(runs[(corner, stopped)], name, where) for name in CLOCK_FIGURES})
+        rows.append((corner, *pair))
+    return rows
+
+
 # TABLE
 
 def table(root):
@@ -180,11 +201,27 @@ def table(root):
               f"| range left beyond the offset before trim, least (mV) | {summary['least_margin_mv']:.1f} |",
               f"| dies that gave no figure | {len(failed)} |", ""]
     lines += [f"- die {number}: {reason}" for number, reason in sorted(failed.items())]
+    if failed:
+        lines.append("")
+
+    clock_spec = os.path.join(root, "clock_stop", "spec")
+    lines += [f"Calibration with the clock stopped after done: `make clock-stop`, run {run_date(clock_spec)},",
+              "clock_stop at each corner, extracted core, the planted offset of cal. The clock makes its last",
+              "pulse after done and then stays low. Every figure is read over the last 100 ns of the run,",
+              "which ends 1.3 us after en. The same deck with the clock running on gives the other columns.", "",
+              "| corner | code, clock running | code, clock stopped | offset, clock running (mV) "
+              "| offset, clock stopped (mV) | clock low from done plus (ns) |",
+              "|---|---|---|---|---|---|"]
+    for corner, running, stopped in clock_stop_rows(clock_spec):
+        lines.append(f"| {corner} | {running['code']:.0f} | {stopped['code']:.0f} | {running['offset_mv']:.2f} "
+                     f"| {stopped['offset_mv']:.2f} | {stopped['clock_low_after_done_ns']:.1f} |")
+    lines.append("")
     return "\n".join(lines) + "\n"
 
 
 def main(argv=None):
-    return print_table("records", "Tables of the longer records (make band, compression, mismatch-100).",
+    return print_table("records", "Tables of the longer records (make band, compression, transfer, mismatch-100, "
+                       "clock-stop).",
                        "build/records", table, argv)
 
 

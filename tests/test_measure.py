@@ -219,7 +219,7 @@ def test_garbled_table_fails(tmp_path):
 
 
 def test_missing_files_fail(tmp_path):
-    for bench in ("conv", "trim", "core_trim", "cal", "whole"):
+    for bench in ("conv", "trim", "core_trim", "cal", "clock_stop", "whole"):
         with pytest.raises(MeasureError):
             measure.BENCHES[bench](str(tmp_path))
 
@@ -227,6 +227,59 @@ def test_missing_files_fail(tmp_path):
 def test_command_line_exits_non_zero_on_a_missing_run(tmp_path, capsys):
     assert measure.main(["conv", "--folder", str(tmp_path)]) == 1
     assert "missing" in capsys.readouterr().err
+
+
+def write_clock_stop(folder, stopped, last_fall, code=-25):
+    """cal's run with the trim pins at code and the clock falling last at last_fall."""
+    time = np.linspace(0, 1.4137e-6, 28275)
+    enable, done = 113.7e-9, 1.0003e-6
+    output = 0.4e-3 + 40e-3 * np.exp(-np.clip(time - 0.95e-6, 0, None) / 5e-9)
+    phase = np.mod(time, 50e-9)
+    clock = 1.8 * ((phase > 0.5e-9) & (phase < 25.5e-9) & (time < last_fall))
+    bits = [(code >> bit) & 1 for bit in range(7)]
+    names = ["time", "v(if_p)", "v(if_n)", "v(en)", "v(done)", "v(clk)", "i(vdd)", "i(vpull_p)", "i(vpull_n)"]
+    columns = [time, 1.2 + output, np.full_like(time, 1.2), 1.8 * (time > enable), 1.8 * (time > done), clock,
+               np.full_like(time, -7.617e-3), np.full_like(time, 0.104e-3), np.full_like(time, 0.013e-3)]
+    names += [f"v(xdut.trim{bit})" for bit in range(7)]
+    columns += [1.8 * bits[bit] * (time > 0.4e-6) for bit in range(7)]
+    write_table(folder / "clock_stop.dat", names, columns)
+    (folder / "clock_stop.txt").write_text(f"vdd 1.8\npulled 1\nstopped {stopped}\n")
+    return done
+
+
+@pytest.mark.parametrize("code", [-25, 19])
+def test_clock_stop_reads_the_code_and_where_the_clock_stopped(tmp_path, code):
+    done = write_clock_stop(tmp_path, 1, last_fall=1.076e-6, code=code)
+    figures = dict(measure.clock_stop(str(tmp_path)))
+    assert figures["code"] == code
+    assert figures["code_at_done"] == code
+    assert figures["offset_mv"] == pytest.approx(0.4, abs=0.01)
+    assert figures["idd_ma"] == pytest.approx(7.5, abs=1e-6)
+    assert figures["done_us"] == pytest.approx(done * 1e6, abs=1e-3)
+    assert figures["clock_low_after_done_ns"] == pytest.approx(75.2, abs=0.1)
+
+
+def test_clock_stopped_too_late_fails(tmp_path):
+    write_clock_stop(tmp_path, 1, last_fall=1.126e-6)
+    with pytest.raises(MeasureError):
+        measure.clock_stop(str(tmp_path))
+
+
+def test_clock_stopped_before_done_fails(tmp_path):
+    write_clock_stop(tmp_path, 1, last_fall=0.976e-6)
+    with pytest.raises(MeasureError):
+        measure.clock_stop(str(tmp_path))
+
+
+def test_running_clock_that_stopped_fails(tmp_path):
+    write_clock_stop(tmp_path, 0, last_fall=1.076e-6)
+    with pytest.raises(MeasureError):
+        measure.clock_stop(str(tmp_path))
+
+
+def test_running_clock_runs_to_the_end(tmp_path):
+    write_clock_stop(tmp_path, 0, last_fall=2e-6)
+    assert dict(measure.clock_stop(str(tmp_path)))["code"] == -25
 
 
 def write_whole(folder, done):

@@ -3,7 +3,7 @@ import os
 import pytest
 
 from promixcal.measure import MeasureError
-from promixcal.records import available_dbm, dies, input_p1db, mismatch_summary, swept
+from promixcal.records import CORNERS, available_dbm, clock_stop_rows, dies, input_p1db, mismatch_summary, swept
 
 
 def write(folder, text, name="command.log"):
@@ -103,3 +103,41 @@ def test_no_die_with_its_figures_fails(tmp_path):
     write(tmp_path / "model_offset" / "tt_sample_1", "model_offset: no flip\n")
     with pytest.raises(MeasureError):
         dies(str(tmp_path))
+
+
+# CLOCK STOPPED AFTER DONE
+
+def clock_run(code, offset_mv, low_ns=75.2):
+    return f"code = {code}\noffset_mv = {offset_mv}\nclock_low_after_done_ns = {low_ns}\n"
+
+
+def write_clock_runs(root, skip=None):
+    for number, corner in enumerate(CORNERS):
+        for stopped in (0, 1):
+            if (corner, stopped) != skip:
+                write(root / "clock_stop" / f"{corner}_stopped_{stopped}.0",
+                      clock_run(-20 - number, 0.3 + 0.1 * stopped), "post.log")
+
+
+def test_clock_stop_rows_pair_the_runs_of_each_corner(tmp_path):
+    write_clock_runs(tmp_path)
+    rows = clock_stop_rows(str(tmp_path))
+    assert [corner for corner, _, _ in rows] == list(CORNERS)
+    corner, running, stopped = rows[2]
+    assert running["code"] == stopped["code"] == -22
+    assert running["offset_mv"] == pytest.approx(0.3)
+    assert stopped["offset_mv"] == pytest.approx(0.4)
+
+
+def test_clock_stop_without_its_stopped_run_fails(tmp_path):
+    write_clock_runs(tmp_path, skip=("ss_cold", 1))
+    with pytest.raises(MeasureError):
+        clock_stop_rows(str(tmp_path))
+
+
+def test_clock_stop_with_a_garbled_code_fails(tmp_path):
+    write_clock_runs(tmp_path)
+    write(tmp_path / "clock_stop" / "tt_stopped_1.0", clock_run("minus twenty", 0.4), "post.log")
+    with pytest.raises(MeasureError):
+        clock_stop_rows(str(tmp_path))
+
