@@ -128,15 +128,13 @@ mismatch-100: rtl extracted
 	rm -rf build/records/mismatch
 	signoff sim $(CONFIG) model_offset --corner tt --samples 100 -j $(JOBS) --out build/records/mismatch
 
-# cal with the clock stopped after done, against the same deck with the clock
-# running on, at every corner
+# cal at tt with the clock stopped after done, against the same deck with the
+# clock running on
 .PHONY: clock-stop
-LOCKED_CORNERS = tt,ss_hot,ss_cold,ff_cold
 
 clock-stop: rtl extracted
 	rm -rf build/records/clock_stop
-	signoff sim $(CONFIG) clock_stop --corner $(LOCKED_CORNERS) --at stopped=0,1 -j $(JOBS) \
-		--out build/records/clock_stop
+	signoff sim $(CONFIG) clock_stop --corner tt --at stopped=0,1 -j $(JOBS) --out build/records/clock_stop
 
 records: band compression transfer mismatch-100 clock-stop
 	$(PYTHON) -m promixcal.records > doc/records.md

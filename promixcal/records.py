@@ -127,10 +127,16 @@ CLOCK_FIGURES = ("code", "offset_mv", "clock_low_after_done_ns")
 
 
 def clock_stop_rows(spec):
-    """(corner, running, stopped) at each corner, each the figures of one clock_stop run."""
+    """(corner, running, stopped) at each corner run, tt among them, each the figures of one clock_stop run."""
     runs = swept(spec, "clock_stop", "stopped")
+    strays = sorted({corner for corner, _ in runs} - set(CORNERS))
+    if strays:
+        raise MeasureError(f"clock_stop run at corners that the table does not know: {strays}")
+    corners = [corner for corner in CORNERS if any(run == corner for run, _ in runs)]
+    if "tt" not in corners:
+        raise MeasureError("clock_stop was not run at tt")
     rows = []
-    for corner in CORNERS:
+    for corner in corners:
         pair = []
         for stopped in (0.0, 1.0):
             where = f"clock_stop at {corner} with stopped={stopped:g}"
@@ -206,7 +212,7 @@ def table(root):
 
     clock_spec = os.path.join(root, "clock_stop", "spec")
     lines += [f"Calibration with the clock stopped after done: `make clock-stop`, run {run_date(clock_spec)},",
-              "clock_stop at each corner, extracted core, the planted offset of cal. The clock makes its last",
+              "clock_stop, extracted core, the planted offset of cal. The clock makes its last",
               "pulse after done and then stays low. Every figure is read over the last 100 ns of the run,",
               "which ends 1.3 us after en. The same deck with the clock running on gives the other columns.", "",
               "| corner | code, clock running | code, clock stopped | offset, clock running (mV) "

@@ -111,8 +111,8 @@ def clock_run(code, offset_mv, low_ns=75.2):
     return f"code = {code}\noffset_mv = {offset_mv}\nclock_low_after_done_ns = {low_ns}\n"
 
 
-def write_clock_runs(root, skip=None):
-    for number, corner in enumerate(CORNERS):
+def write_clock_runs(root, skip=None, corners=CORNERS):
+    for number, corner in enumerate(corners):
         for stopped in (0, 1):
             if (corner, stopped) != skip:
                 write(root / "clock_stop" / f"{corner}_stopped_{stopped}.0",
@@ -127,6 +127,25 @@ def test_clock_stop_rows_pair_the_runs_of_each_corner(tmp_path):
     assert running["code"] == stopped["code"] == -22
     assert running["offset_mv"] == pytest.approx(0.3)
     assert stopped["offset_mv"] == pytest.approx(0.4)
+
+
+def test_clock_stop_at_tt_alone(tmp_path):
+    write_clock_runs(tmp_path, corners=("tt",))
+    rows = clock_stop_rows(str(tmp_path))
+    assert [corner for corner, _, _ in rows] == ["tt"]
+    assert rows[0][2]["clock_low_after_done_ns"] == pytest.approx(75.2)
+
+
+def test_clock_stop_without_tt_fails(tmp_path):
+    write_clock_runs(tmp_path, corners=("ss_hot", "ff_cold"))
+    with pytest.raises(MeasureError):
+        clock_stop_rows(str(tmp_path))
+
+
+def test_clock_stop_at_an_unknown_corner_fails(tmp_path):
+    write_clock_runs(tmp_path, corners=("tt", "fs_hot_low"))
+    with pytest.raises(MeasureError):
+        clock_stop_rows(str(tmp_path))
 
 
 def test_clock_stop_without_its_stopped_run_fails(tmp_path):
