@@ -2,9 +2,9 @@
 
 * STEPS
 * lo sets the LO amplitude, b0 to b6 the trim bits, enable the comparator and
-* half-step cell, force the resistance that ties if_p and if_n to the bench.
-.param lo=0 b0=0 b1=0 b2=0 b3=0 b4=0 b5=0 b6=0 enable=0 force=1e9
-.param vcm=1.25 centre=0 span=4m cycles=50 period=50n
+* half-step cell, probe and drive the mix-node currents.
+.param lo=0 b0=0 b1=0 b2=0 b3=0 b4=0 b5=0 b6=0 enable=0 probe=0 drive=0
+.param level=0 ohms=-1k centre=0 span=4m cycles=50 period=50n
 
 Vdd vdd_board 0 {vdd}
 Xpackage rf_board lo_p_board lo_n_board vdd_board 0 rf_in lo_p lo_n vdd vss package
@@ -25,10 +25,11 @@ Vcmp_en cmp_en vss {enable*vdd}
 Vclk clk_open 0 pulse(0 {vdd} 0 1n 1n 24n {period})
 Rclk clk_open clk 50
 
-* IF FORCING
-* A differential ramp from centre - span up to centre + span and back, each
-* way over cycles clock periods, at the common mode vcm.
-Vforce_p force_p 0 pwl(0 {vcm+(centre-span)/2} {cycles*period} {vcm+(centre+span)/2} {2*cycles*period} {vcm+(centre-span)/2})
-Vforce_n force_n 0 pwl(0 {vcm-(centre-span)/2} {cycles*period} {vcm-(centre+span)/2} {2*cycles*period} {vcm-(centre-span)/2})
-Rforce_p force_p if_p {force}
-Rforce_n force_n if_n {force}
+* MIX-NODE CURRENTS
+* probe sets the IF output's slope against the current. The ramp takes the IF
+* output from centre - span up to centre + span and back, each way over
+* cycles clock periods, from level (the output at no current) and that slope
+* (ohms).
+Iprobe xdut.xcore.mix_p xdut.xcore.mix_n dc {probe}
+Iramp xdut.xcore.mix_p xdut.xcore.mix_n pwl(0 {drive*(centre-span-level)/ohms}
++ {cycles*period} {drive*(centre+span-level)/ohms} {2*cycles*period} {drive*(centre-span-level)/ohms})

@@ -19,9 +19,15 @@ LO_HZ = 2.445e9
 LO_RUN = 100e-9
 LO_PROBE_RUN = 60e-9           # the second LO run, for the DAC's slope with the LO running
 LO_WINDOW = 49 / LO_HZ
-# comparator ramps: a coarse pass finds the threshold, a fine one resolves it
-COARSE = (4e-3, 8)             # span each side, clock periods each way: 1 mV a decision
-FINE = (1.0e-3, 20)            # 0.1 mV a decision, twice the coarse pass's half step each side
+# COMPARATOR RAMPS
+# A current into the mix nodes moves the IF output, so the IF amplifier drives
+# the comparator. A rising pass finds the threshold to half a coarse step, then
+# a fine pass each way resolves it and its hysteresis. A pass that does not
+# bracket the threshold is run once more, twice as wide.
+COARSE = (3e-3, 12)            # span each side, clock periods: 0.5 mV a decision
+FINE = (0.6e-3, 12)            # 0.1 mV a decision each way
+PROBE = 2e-6                   # mix-node current for the IF output's slope
+INPUT_CHECK = 0.1              # mV, IF output against the ramp, mean over a pass
 CLOCK = 50e-9
 # The trapezoidal rule turns a fast growing mode over when a step is longer than
 # twice its time constant. At 5 ns the latch's regeneration was at times resolved
@@ -52,7 +58,6 @@ class Die:
         self.bits = None
         self.enable = None
         self.levels = {}
-        self.commons = {}
 
     def set(self, code=None, enable=None, **others):
         changes = dict(others)
@@ -73,7 +78,6 @@ class Die:
             self.set(code, enable)
             self.session.command("op")
             self.levels[(code, enable)] = (self.session.value("if_p") - self.session.value("if_n")) * 1e3
-            self.commons[(code, enable)] = (self.session.value("if_p") + self.session.value("if_n")) / 2
         return self.levels[(code, enable)]
 
 
@@ -85,21 +89,94 @@ def lo_level(session, run):
     return window_mean(time, output, run - LO_WINDOW, run) * 1e3
 
 
-def comparator_thresholds(session, supply, cycles):
-    """Input at the first flip of each ramp direction, in mV."""
-    session.command(f"tran 0.2n {2 * cycles * CLOCK:g} 0 {RAMP_STEP:g}")
-    time = session.vector("time")
-    output = session.vector("v(if_p)") - session.vector("v(if_n)")
-    decided = session.vector("v(cmp)") > supply / 2
-    edges = np.arange(2 * cycles) * CLOCK + 0.5e-9
-    inputs = np.interp(edges, time, output) * 1e3
-    answers = np.interp(edges + 0.6 * CLOCK, time, decided.astype(float)) > 0.5
-    up, down = answers[:cycles], answers[cycles:]
+class RampMissed(MeasureError):
+    """A comparator ramp that did not bracket the threshold."""
+
+
+def ramp_level(time, centre, span, cycles):
+    """IF output of the triangle ramp at each time: centre - span up to centre + span and back."""
+    rise = cycles * CLOCK
+    position = np.clip(np.asarray(time, dtype=float), 0.0, 2 * rise)
+    share = np.where(position <= rise, position / rise, 2 - position / rise)
+    return centre - span + 2 * span * share
+
+
+def first_flips(inputs, answers, cycles, both=True):
+    """Inputs at the first answer of the other sign on the way up, and on the way down.
+
+    inputs and answers hold one decision a clock edge. The way up must start
+    low, end high and flip once; the way down, when asked for, the reverse.
+    """
+    inputs = np.asarray(inputs, dtype=float)
+    answers = np.asarray(answers, dtype=bool)
+    ways = 2 if both else 1
+    if len(inputs) != ways * cycles or len(answers) != ways * cycles:
+        raise MeasureError(f"{len(answers)} decisions for {ways} ramps of {cycles} clock periods")
+    up = answers[:cycles]
     rises = np.nonzero(up[1:] & ~up[:-1])[0]
+    if len(rises) != 1 or up[0] or not up[-1]:
+        raise RampMissed(f"no single flip on the way up: inputs {np.round(inputs, 3).tolist()} "
+                         f"answers {answers.astype(int).tolist()}")
+    rising = inputs[rises[0] + 1]
+    if not both:
+        return rising, None
+    down = answers[cycles:]
     falls = np.nonzero(~down[1:] & down[:-1])[0]
-    if len(rises) != 1 or len(falls) != 1 or up[0] or not up[-1] or not down[0] or down[-1]:
-        raise MeasureError(f"comparator did not flip exactly once each way within the ramp: inputs {np.round(inputs, 3).tolist()} answers {answers.astype(int).tolist()}")
-    return inputs[rises[0] + 1], inputs[cycles + falls[0] + 1]
+    if len(falls) != 1 or not down[0] or down[-1]:
+        raise RampMissed(f"no single flip on the way down: inputs {np.round(inputs, 3).tolist()} "
+                         f"answers {answers.astype(int).tolist()}")
+    return rising, inputs[cycles + falls[0] + 1]
+
+
+def comparator_pass(session, supply, centre, span, cycles, both):
+    """Thresholds of one ramp in mV at the IF output, from the ramp's own level at each clock edge.
+
+    The IF output is read at every edge too, and its mean over the pass must
+    follow the ramp, or the level and slope that set the ramp were wrong.
+    """
+    run = (2 if both else 1) * cycles * CLOCK
+    session.command(f"tran 0.2n {run:g} 0 {RAMP_STEP:g}")
+    time = session.vector("time")
+    output = (session.vector("v(if_p)") - session.vector("v(if_n)")) * 1e3
+    decided = session.vector("v(cmp)") > supply / 2
+    edges = np.arange((2 if both else 1) * cycles) * CLOCK + 0.5e-9
+    inputs = ramp_level(edges, centre, span, cycles) * 1e3
+    error = np.mean(np.interp(edges - 1e-9, time, output) - inputs)
+    if abs(error) > INPUT_CHECK:
+        raise MeasureError(f"IF output {error:.3f} mV off the comparator ramp on average")
+    answers = np.interp(edges + 0.6 * CLOCK, time, decided.astype(float)) > 0.5
+    return first_flips(inputs, answers, cycles, both)
+
+
+def comparator_offset(die, session, supply, code):
+    """Comparator threshold and hysteresis in mV at the IF output, as the IF amplifier drives it.
+
+    The trim sits at code with the half-step cell on, so the ramps need little
+    current. The IF output at no current and its slope come from two
+    operating points.
+    """
+    level = die.op(code, enable=1) * 1e-3
+    die.set(code, enable=1, probe=PROBE)
+    session.command("op")
+    ohms = ((session.value("if_p") - session.value("if_n")) - level) / PROBE
+    die.set(probe=0, drive=1, level=level, ohms=ohms, period=CLOCK)
+
+    def attempt(centre, span, cycles, both):
+        for widen in (1, 2):
+            die.set(centre=centre, span=widen * span, cycles=widen * cycles)
+            try:
+                return comparator_pass(session, supply, centre, widen * span, widen * cycles, both)
+            except RampMissed:
+                if widen == 2:
+                    raise
+
+    span, cycles = COARSE
+    rising, _ = attempt(0.0, span, cycles, both=False)
+    centre = rising * 1e-3 - span / cycles
+    span, cycles = FINE
+    rising, falling = attempt(centre, span, cycles, both=True)
+    die.set(drive=0)
+    return (rising + falling) / 2, rising - falling
 
 
 def noise_mv(session):
@@ -118,7 +195,6 @@ def measure(session, seed, supply):
 
     # BIT WEIGHTS, LO OFF
     levels = {code: die.op(code) for code in TRIM_CODES}
-    common = die.commons[(0, 0)]
     dac = Transfer(levels)
     base = levels[0]
     figures["step_op_mv"] = dac.largest_step
@@ -147,17 +223,15 @@ def measure(session, seed, supply):
     needed = figures["range_pos_mv"] if zero > 0 else figures["range_neg_mv"]
     figures["range_margin_mv"] = needed - abs(zero)
 
-    # COMPARATOR ALONE, IF FORCED
-    centre = 0.0
-    for span, cycles in (COARSE, FINE):
-        die.set(0, enable=1, lo=0, force=2, vcm=common, centre=centre * 1e-3, span=span, cycles=cycles, period=CLOCK)
-        rising, falling = comparator_thresholds(session, supply, cycles)
-        centre = (rising + falling) / 2
-    figures["comparator_offset_mv"] = centre
-    figures["comparator_hysteresis_mv"] = rising - falling
+    # COMPARATOR, IF AMPLIFIER DRIVING
+    nearest = min(range(-64, 64), key=lambda code: abs(dac.predicted(code) + half_step))
+    die.set(lo=0)
+    offset, hysteresis = comparator_offset(die, session, supply, nearest)
+    figures["comparator_offset_mv"] = offset
+    figures["comparator_hysteresis_mv"] = hysteresis
 
     # NOISE AT THE DECISION, ESTIMATE
-    die.set(0, enable=0, force=1e9)
+    die.set(0, enable=0)
     figures["noise_mv"] = noise_mv(session)
 
     # SEARCH
