@@ -130,13 +130,18 @@ mismatch-100: rtl extracted
 
 # cal at tt with the clock stopped after done, against the same deck with the
 # clock running on
-.PHONY: clock-stop
+.PHONY: clock-stop whole-corners
 
 clock-stop: rtl extracted
 	rm -rf build/records/clock_stop
 	signoff sim $(CONFIG) clock_stop --corner tt --at stopped=0,1 -j $(JOBS) --out build/records/clock_stop
 
-records: band compression transfer mismatch-100 clock-stop
+# whole at every corner, which CI runs at tt only
+whole-corners: rtl extracted
+	rm -rf build/records/whole
+	signoff sim $(CONFIG) whole_corners --corner tt,ss_hot,ss_cold,ff_cold -j $(JOBS) --out build/records/whole
+
+records: band compression transfer mismatch-100 clock-stop whole-corners
 	$(PYTHON) -m promixcal.records > doc/records.md
 
 # The code that cal keeps on five mismatch dies against the model's, in doc/mismatch_codes.md.

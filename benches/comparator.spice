@@ -7,10 +7,11 @@
 * One IF output level a clock period: -20 mV, +0.5 mV, +20 mV, -0.5 mV, -0.5 mV.
 * The last trial repeats a negative decision, so a glitch on cmp shows there.
 * A level is set by a current into the mix nodes, so the IF amplifier drives
-* the comparator through its own output resistance and the IF load. Each
-* level comes in 10 ns after the edge that decides a 20 mV level, which has
-* resolved by then, and leaves the IF path 40 ns to settle. The +20 mV level
-* waits for the clock to fall, so the 0.5 mV decision before it runs out.
+* the comparator through its own output resistance and the IF load. The
+* 0.5 mV levels come in 10 ns after the edge that decides the 20 mV level
+* before them, which has resolved by then, and leave the IF path 40 ns to
+* settle. The +20 mV level waits for the clock to fall, so the 0.5 mV
+* decision before it runs undisturbed.
 .param delay=20n period=50n edge=1n lead=10n
 .param t1={delay+lead} t2={delay+period+25n} t3={delay+2*period+lead}
 .csparam supply={vdd}

@@ -5,17 +5,18 @@
 .include $ROOT/circuits/bias.spice
 
 * The secondary is the transformer's, with its primary idling at the supply
-* behind the cascode's output resistance.
+* behind the cascode's output resistance, about 2 kohm of kit poly. About
+* 1 kohm of the same loads ib_lna in place of the LNA's bias input.
 .param code=0
 Vdd vdd_board 0 {vdd}
 Xpackage rf_board lo_p_board lo_n_board vdd_board 0 rf_in lo_p lo_n vdd vss package
-Rcascode vdd primary 2k
+XRcascode vdd primary vss sky130_fd_pr__res_high_po_0p69 l=3.13
 Xxfmr primary vdd sec_p ct sec_n transformer
 Xlo lo_p_board lo_n_board lo_source amplitude=0
 Xload if_p if_n if_load
 Xrf rf_board rf_source
 Xbias ib_lna ib_tail ib_if ib_dac ib_lo bias_ready vdd vss bias
-Rlna ib_lna vss 1k
+XRlna ib_lna vss vss sky130_fd_pr__res_high_po_0p69 l=1
 Xcore sec_p sec_n ct lo_p lo_n if_p if_n trim0 trim1 trim2 trim3 trim4 trim5 trim6
 + vss cmp vss ib_tail ib_if ib_dac ib_lo vdd vss core
 

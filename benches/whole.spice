@@ -4,10 +4,12 @@
 .include $ROOT/circuits/frontend.spice
 .include $ROOT/circuits/promixcal.spice
 
-* The tone starts once the search has ended, settles for 100 ns and is read
-* over one IF period.
-.param ramp_time=1u tone=3.1u stop={tone+300n} rf_oc=2m
+* The tone starts once the search has ended at every corner, settles for
+* 100 ns and is read over one IF period. Done comes last at ss_cold, where
+* the bias starts latest after the ramp.
+.param ramp_time=1u tone=3.5u stop={tone+300n} rf_oc=2m
 .csparam supply={vdd}
+.csparam ramp={ramp_time}
 .csparam tone={tone}
 .csparam stop={stop}
 .csparam rf_oc={rf_oc}
@@ -30,6 +32,7 @@ set wr_singlescale
 set wr_vecnames
 wrdata whole.dat v(if_p) v(if_n) v(done)
 echo "vdd $&supply" > whole.txt
+echo "ramp $&ramp" >> whole.txt
 echo "tone $&tone" >> whole.txt
 echo "rf_oc $&rf_oc" >> whole.txt
 echo "if_hz 5e6" >> whole.txt

@@ -324,7 +324,8 @@ def whole(folder):
     amplitude = tone_amplitude(time, output, frequency, time[-1] - periods / frequency, periods)
     return [("gain_db", gain_db(amplitude, settings["rf_oc"])),
             ("offset_mv", abs(window_mean(time, output, tone - 100e-9, tone)) * 1e3),
-            ("done_us", done * 1e6)]
+            ("done_us", done * 1e6),
+            ("done_after_ramp_us", (done - settings["ramp"]) * 1e6)]
 
 
 BENCHES = {"conv": conv, "trim": trim, "core_trim": core_trim, "cal": cal, "clock_stop": clock_stop,

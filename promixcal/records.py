@@ -1,5 +1,5 @@
-"""Tables of the longer records: gain over the band, the chain's compression, 100 mismatch dies and the clock
-stopped after done."""
+"""Tables of the longer records: gain over the band, the chain's compression, 100 mismatch dies, the clock
+stopped after done and the whole circuit at each corner."""
 import glob
 import math
 import os
@@ -147,6 +147,23 @@ def clock_stop_rows(spec):
     return rows
 
 
+# WHOLE CIRCUIT
+
+WHOLE_FIGURES = ("gain_db", "offset_mv", "done_after_ramp_us")
+
+
+def whole_rows(spec):
+    """(corner, figures) of the whole-circuit run at each corner."""
+    rows = []
+    for corner in CORNERS:
+        folder = os.path.join(spec, "whole_corners", corner)
+        if not os.path.isdir(folder):
+            raise MeasureError(f"whole_corners was not run at {corner}")
+        values = figures(folder)
+        rows.append((corner, {name: figure(values, name, f"whole_corners at {corner}") for name in WHOLE_FIGURES}))
+    return rows
+
+
 # TABLE
 
 def table(root):
@@ -222,12 +239,21 @@ def table(root):
         lines.append(f"| {corner} | {running['code']:.0f} | {stopped['code']:.0f} | {running['offset_mv']:.2f} "
                      f"| {stopped['offset_mv']:.2f} | {stopped['clock_low_after_done_ns']:.1f} |")
     lines.append("")
+
+    whole_spec = os.path.join(root, "whole", "spec")
+    lines += [f"The whole circuit at each corner: `make whole-corners`, run {run_date(whole_spec)}, extracted core.",
+              "A 1 us supply ramp with en high, the search, then the -50 dBm tone.", "",
+              "| corner | conversion gain (dB) | offset before the tone (mV) | ramp end to done (us) |",
+              "|---|---|---|---|"]
+    for corner, values in whole_rows(whole_spec):
+        lines.append(f"| {corner} | {values['gain_db']:.2f} | {values['offset_mv']:.2f} "
+                     f"| {values['done_after_ramp_us']:.3f} |")
     return "\n".join(lines) + "\n"
 
 
 def main(argv=None):
     return print_table("records", "Tables of the longer records (make band, compression, transfer, mismatch-100, "
-                       "clock-stop).",
+                       "clock-stop, whole-corners).",
                        "build/records", table, argv)
 
 

@@ -289,7 +289,7 @@ def write_whole(folder, done):
     signal = 2e-3 + amplitude / 2 * np.sin(2 * math.pi * 5e6 * time) * (time > tone)
     write_table(folder / "whole.dat", ["time", "v(if_p)", "v(if_n)", "v(done)"],
                 [time, 1.2 + signal, 1.2 - signal, 1.8 * (time > done)])
-    (folder / "whole.txt").write_text(f"vdd 1.8\ntone {tone}\nrf_oc 0.002\nif_hz 5e6\nperiods 2\n")
+    (folder / "whole.txt").write_text(f"vdd 1.8\nramp 1e-6\ntone {tone}\nrf_oc 0.002\nif_hz 5e6\nperiods 2\n")
 
 
 def test_whole_end_to_end(tmp_path):
@@ -298,6 +298,7 @@ def test_whole_end_to_end(tmp_path):
     assert figures["gain_db"] == pytest.approx(23, abs=0.05)
     assert figures["offset_mv"] == pytest.approx(4, abs=0.01)
     assert figures["done_us"] == pytest.approx(3.0, abs=0.001)
+    assert figures["done_after_ramp_us"] == pytest.approx(2.0, abs=0.001)
 
 
 def test_whole_fails_when_the_search_ends_after_the_tone(tmp_path):

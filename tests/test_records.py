@@ -3,7 +3,8 @@ import os
 import pytest
 
 from promixcal.measure import MeasureError
-from promixcal.records import CORNERS, available_dbm, clock_stop_rows, dies, input_p1db, mismatch_summary, swept
+from promixcal.records import (CORNERS, available_dbm, clock_stop_rows, dies, input_p1db, mismatch_summary, swept,
+                               whole_rows)
 
 
 def write(folder, text, name="command.log"):
@@ -160,3 +161,33 @@ def test_clock_stop_with_a_garbled_code_fails(tmp_path):
     with pytest.raises(MeasureError):
         clock_stop_rows(str(tmp_path))
 
+
+# WHOLE CIRCUIT AT EACH CORNER
+
+def write_whole_runs(root, skip=None):
+    for number, corner in enumerate(CORNERS):
+        if corner != skip:
+            write(root / "whole_corners" / corner,
+                  f"gain_db = {25 + number}\noffset_mv = 0.5\ndone_us = 3.0\ndone_after_ramp_us = {2 + 0.1 * number}\n",
+                  "post.log")
+
+
+def test_whole_rows_in_corner_order(tmp_path):
+    write_whole_runs(tmp_path)
+    rows = whole_rows(str(tmp_path))
+    assert [corner for corner, _ in rows] == list(CORNERS)
+    assert rows[3][1]["gain_db"] == 28
+    assert rows[3][1]["done_after_ramp_us"] == pytest.approx(2.3)
+
+
+def test_whole_missing_a_corner_fails(tmp_path):
+    write_whole_runs(tmp_path, skip="ss_cold")
+    with pytest.raises(MeasureError):
+        whole_rows(str(tmp_path))
+
+
+def test_whole_run_without_its_gain_fails(tmp_path):
+    write_whole_runs(tmp_path)
+    write(tmp_path / "whole_corners" / "tt", "whole: calibration done at 3.300 us, after the tone started\n", "post.log")
+    with pytest.raises(MeasureError):
+        whole_rows(str(tmp_path))

@@ -6,5 +6,12 @@ over the corners.
 Cause: the kit models the poly resistor's heads without a temperature
 coefficient, so resistors of different aspect ratio drift apart.
 
-Fix: R_D and R_S are series strings of one 227 ohm unit (w 8, l 4.3), three
-for R_D and two for R_S. The gain now spans 1.59 to 1.65.
+Fix: R_D and R_S are built from one unit. The first fix used a single
+227 ohm strip (w 8, l 4.3), three in series for each R_D and two in series
+between the sources for R_S, and the gain then spanned 1.59 to 1.65. When
+the amplifier was drawn the unit became two 445 ohm strips of the 5.73 um
+kit resistor (l 6.68) in parallel. Each R_D is three of these units in
+series, and each R_S is one unit from its source to a node that both sides
+share. With this unit the amplifier's gain into its load spans 1.573 to
+1.623 over the four corners (model bench, CI run of 2026-12-20 on commit
+7465ede, extracted core).
