@@ -253,17 +253,81 @@ def core_trim(folder):
     return list(trim_figures(levels).items())
 
 
-def cal(folder):
-    settings, table, time, output = load(folder, "cal")
+def supply_current(settings, table, time, start, stop):
+    """Mean supply current and mean current into the planted pulls, in A.
+
+    A deck that plants its offset with pulls (pulled 1) must give the current
+    into each, and the supply current leaves them out.
+    """
+    if "pulled" not in settings:
+        raise MeasureError("the deck does not say whether it planted pulls")
+    supply = abs(window_mean(time, column(table, "i(vdd)"), start, stop))
+    pulls = 0.0
+    if settings["pulled"]:
+        for name in ("i(vpull_p)", "i(vpull_n)"):
+            current = window_mean(time, column(table, name), start, stop)
+            if current < 0:
+                raise MeasureError(f"{name} is {current:.4g} A, out of the pull")
+            pulls += current
+    return supply - pulls, pulls
+
+
+def calibration(settings, table, time, output):
+    """Enable and done crossings and the figures of cal."""
     supply = settings["vdd"]
     enable = crossing(time, column(table, "v(en)"), supply / 2)
     done = crossing(time, column(table, "v(done)"), supply / 2, after=enable)
     settled, final = settle_time(time, output, 1e-3)
     end = time[-1]
-    current = window_mean(time, column(table, "i(vdd)"), end - 100e-9, end)
-    return [("settle_us", (max(settled, done) - enable) * 1e6),
-            ("offset_mv", abs(final) * 1e3),
-            ("idd_ma", abs(current) * 1e3)]
+    current, pulls = supply_current(settings, table, time, end - 100e-9, end)
+    return enable, done, [("settle_us", (max(settled, done) - enable) * 1e6),
+                          ("offset_mv", abs(final) * 1e3),
+                          ("idd_ma", current * 1e3),
+                          ("pull_ma", pulls * 1e3)]
+
+
+def cal(folder):
+    return calibration(*load(folder, "cal"))[2]
+
+
+def held_code(table, supply, at):
+    """Trim code on the pins at a time, two's complement."""
+    bits = [np.interp(at, column(table, "time"), column(table, f"v(xdut.trim{bit})")) > supply / 2
+            for bit in range(7)]
+    return sum(1 << bit for bit in range(6) if bits[bit]) - (64 if bits[6] else 0)
+
+
+def clock_stop(folder):
+    """cal's figures, the code kept, and where the clock stopped.
+
+    clock_low_after_done_ns runs from done to the clock's last falling edge. A
+    run that stopped its clock must have done risen before that edge and must
+    leave the clock low from no later than 100 ns after done; a running clock
+    must run to the end.
+    """
+    settings, table, time, output = load(folder, "clock_stop")
+    supply = settings["vdd"]
+    _, done, figures = calibration(settings, table, time, output)
+    clock = column(table, "v(clk)")
+    high = clock > supply / 2
+    falls = np.nonzero(high[:-1] & ~high[1:])[0]
+    if len(falls) == 0:
+        raise MeasureError("the clock never fell")
+    index = falls[-1]
+    share = (clock[index] - supply / 2) / (clock[index] - clock[index + 1])
+    last_fall = time[index] + share * (time[index + 1] - time[index])
+    low = last_fall - done
+    if "stopped" not in settings:
+        raise MeasureError("the deck does not say whether it stopped the clock")
+    if settings["stopped"]:
+        if not 0 < low <= 100e-9 or high[-1]:
+            raise MeasureError(f"clock last fell {low * 1e9:.1f} ns after done, not within 100 ns")
+    elif time[-1] - last_fall > 50e-9:
+        raise MeasureError(f"the running clock stopped {(time[-1] - last_fall) * 1e9:.1f} ns before the end")
+    return figures + [("code", held_code(table, supply, time[-1])),
+                      ("code_at_done", held_code(table, supply, done + 25e-9)),
+                      ("done_us", done * 1e6),
+                      ("clock_low_after_done_ns", low * 1e9)]
 
 
 def whole(folder):
@@ -278,10 +342,12 @@ def whole(folder):
     amplitude = tone_amplitude(time, output, frequency, time[-1] - periods / frequency, periods)
     return [("gain_db", gain_db(amplitude, settings["rf_oc"])),
             ("offset_mv", abs(window_mean(time, output, tone - 100e-9, tone)) * 1e3),
-            ("done_us", done * 1e6)]
+            ("done_us", done * 1e6),
+            ("done_after_ramp_us", (done - settings["ramp"]) * 1e6)]
 
 
-BENCHES = {"conv": conv, "trim": trim, "core_trim": core_trim, "cal": cal, "whole": whole}
+BENCHES = {"conv": conv, "trim": trim, "core_trim": core_trim, "cal": cal, "clock_stop": clock_stop,
+           "whole": whole}
 
 
 def print_figures(bench, figures):

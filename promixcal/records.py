@@ -1,4 +1,5 @@
-"""Tables of the longer records: gain over the band, the chain's compression, 100 mismatch dies."""
+"""Tables of the longer records: gain over the band, the chain's compression, 100 mismatch dies, the clock
+stopped after done and the whole circuit at each corner."""
 import glob
 import math
 import os
@@ -120,6 +121,49 @@ def mismatch_summary(found):
     }
 
 
+# CLOCK STOPPED AFTER DONE
+
+CLOCK_FIGURES = ("code", "offset_mv", "clock_low_after_done_ns")
+
+
+def clock_stop_rows(spec):
+    """(corner, running, stopped) at each corner run, tt among them, each the figures of one clock_stop run."""
+    runs = swept(spec, "clock_stop", "stopped")
+    strays = sorted({corner for corner, _ in runs} - set(CORNERS))
+    if strays:
+        raise MeasureError(f"clock_stop run at corners that the table does not know: {strays}")
+    corners = [corner for corner in CORNERS if any(run == corner for run, _ in runs)]
+    if "tt" not in corners:
+        raise MeasureError("clock_stop was not run at tt")
+    rows = []
+    for corner in corners:
+        pair = []
+        for stopped in (0.0, 1.0):
+            where = f"clock_stop at {corner} with stopped={stopped:g}"
+            if (corner, stopped) not in runs:
+                raise MeasureError(f"{where}: not run")
+            pair.append({name: figure(runs[(corner, stopped)], name, where) for name in CLOCK_FIGURES})
+        rows.append((corner, *pair))
+    return rows
+
+
+# WHOLE CIRCUIT
+
+WHOLE_FIGURES = ("gain_db", "offset_mv", "done_after_ramp_us")
+
+
+def whole_rows(spec):
+    """(corner, figures) of the whole-circuit run at each corner."""
+    rows = []
+    for corner in CORNERS:
+        folder = os.path.join(spec, "whole_corners", corner)
+        if not os.path.isdir(folder):
+            raise MeasureError(f"whole_corners was not run at {corner}")
+        values = figures(folder)
+        rows.append((corner, {name: figure(values, name, f"whole_corners at {corner}") for name in WHOLE_FIGURES}))
+    return rows
+
+
 # TABLE
 
 def table(root):
@@ -180,11 +224,36 @@ def table(root):
               f"| range left beyond the offset before trim, least (mV) | {summary['least_margin_mv']:.1f} |",
               f"| dies that gave no figure | {len(failed)} |", ""]
     lines += [f"- die {number}: {reason}" for number, reason in sorted(failed.items())]
+    if failed:
+        lines.append("")
+
+    clock_spec = os.path.join(root, "clock_stop", "spec")
+    lines += [f"Calibration with the clock stopped after done: `make clock-stop`, run {run_date(clock_spec)},",
+              "clock_stop, extracted core, the planted offset of cal. The clock makes its last",
+              "pulse after done and then stays low. Every figure is read over the last 100 ns of the run,",
+              "which ends 1.3 us after en. The same deck with the clock running on gives the other columns.", "",
+              "| corner | code, clock running | code, clock stopped | offset, clock running (mV) "
+              "| offset, clock stopped (mV) | clock low from done plus (ns) |",
+              "|---|---|---|---|---|---|"]
+    for corner, running, stopped in clock_stop_rows(clock_spec):
+        lines.append(f"| {corner} | {running['code']:.0f} | {stopped['code']:.0f} | {running['offset_mv']:.2f} "
+                     f"| {stopped['offset_mv']:.2f} | {stopped['clock_low_after_done_ns']:.1f} |")
+    lines.append("")
+
+    whole_spec = os.path.join(root, "whole", "spec")
+    lines += [f"The whole circuit at each corner: `make whole-corners`, run {run_date(whole_spec)}, extracted core.",
+              "A 1 us supply ramp with en high, the search, then the -50 dBm tone.", "",
+              "| corner | conversion gain (dB) | offset before the tone (mV) | ramp end to done (us) |",
+              "|---|---|---|---|"]
+    for corner, values in whole_rows(whole_spec):
+        lines.append(f"| {corner} | {values['gain_db']:.2f} | {values['offset_mv']:.2f} "
+                     f"| {values['done_after_ramp_us']:.3f} |")
     return "\n".join(lines) + "\n"
 
 
 def main(argv=None):
-    return print_table("records", "Tables of the longer records (make band, compression, mismatch-100).",
+    return print_table("records", "Tables of the longer records (make band, compression, transfer, mismatch-100, "
+                       "clock-stop, whole-corners).",
                        "build/records", table, argv)
 
 

@@ -186,18 +186,58 @@ def test_conv_without_the_port_fails(tmp_path):
         measure.conv(str(tmp_path))
 
 
-def test_cal_end_to_end(tmp_path):
+def write_cal(folder, supply_a=-7.5e-3, pulls_a=None):
+    """A calibration run: done at 1.2 us, 3 mV left, and the pulls' currents when given."""
     time = np.linspace(0, 1.7e-6, 17001)
     enable, done = 313.7e-9, 1.2e-6
     output = 3e-3 + 40e-3 * np.exp(-np.clip(time - 1.0e-6, 0, None) / 5e-9)
-    write_table(tmp_path / "cal.dat", ["time", "v(if_p)", "v(if_n)", "v(en)", "v(done)", "i(vdd)"],
-                [time, 1.2 + output, np.full_like(time, 1.2), 1.8 * (time > enable),
-                 1.8 * (time > done), np.full_like(time, -7.5e-3)])
-    (tmp_path / "cal.txt").write_text("vdd 1.8\n")
+    names = ["time", "v(if_p)", "v(if_n)", "v(en)", "v(done)", "i(vdd)"]
+    columns = [time, 1.2 + output, np.full_like(time, 1.2), 1.8 * (time > enable),
+               1.8 * (time > done), np.full_like(time, supply_a)]
+    if pulls_a is not None:
+        names += ["i(vpull_p)", "i(vpull_n)"]
+        columns += [np.full_like(time, current) for current in pulls_a]
+    write_table(folder / "cal.dat", names, columns)
+    (folder / "cal.txt").write_text(f"vdd 1.8\npulled {0 if pulls_a is None else 1}\n")
+    return enable, done
+
+
+def test_cal_end_to_end(tmp_path):
+    enable, done = write_cal(tmp_path)
     values = dict(measure.cal(str(tmp_path)))
     assert values["settle_us"] == pytest.approx((done - enable) * 1e6, abs=0.01)
     assert values["offset_mv"] == pytest.approx(3, abs=0.01)
     assert values["idd_ma"] == pytest.approx(7.5, abs=0.01)
+    assert values["pull_ma"] == 0
+
+
+@pytest.mark.parametrize("pulls_a", [(0.104e-3, 0.013e-3), (0.013e-3, 0.104e-3)])
+def test_cal_supply_current_leaves_out_the_pulls(tmp_path, pulls_a):
+    # 7.617 mA from the supply, 0.117 mA of it into the pulls
+    write_cal(tmp_path, supply_a=-7.617e-3, pulls_a=pulls_a)
+    values = dict(measure.cal(str(tmp_path)))
+    assert values["idd_ma"] == pytest.approx(7.5, abs=1e-6)
+    assert values["pull_ma"] == pytest.approx(0.117, abs=1e-6)
+
+
+def test_cal_pull_current_of_the_wrong_sign_fails(tmp_path):
+    write_cal(tmp_path, supply_a=-7.617e-3, pulls_a=(-0.104e-3, 0.013e-3))
+    with pytest.raises(MeasureError):
+        measure.cal(str(tmp_path))
+
+
+def test_cal_with_pulls_but_no_pull_currents_fails(tmp_path):
+    write_cal(tmp_path)
+    (tmp_path / "cal.txt").write_text("vdd 1.8\npulled 1\n")
+    with pytest.raises(MeasureError):
+        measure.cal(str(tmp_path))
+
+
+def test_cal_that_does_not_say_whether_it_pulled_fails(tmp_path):
+    write_cal(tmp_path)
+    (tmp_path / "cal.txt").write_text("vdd 1.8\n")
+    with pytest.raises(MeasureError):
+        measure.cal(str(tmp_path))
 
 
 def test_garbled_table_fails(tmp_path):
@@ -208,7 +248,7 @@ def test_garbled_table_fails(tmp_path):
 
 
 def test_missing_files_fail(tmp_path):
-    for bench in ("conv", "trim", "core_trim", "cal", "whole"):
+    for bench in ("conv", "trim", "core_trim", "cal", "clock_stop", "whole"):
         with pytest.raises(MeasureError):
             measure.BENCHES[bench](str(tmp_path))
 
@@ -218,6 +258,59 @@ def test_command_line_exits_non_zero_on_a_missing_run(tmp_path, capsys):
     assert "missing" in capsys.readouterr().err
 
 
+def write_clock_stop(folder, stopped, last_fall, code=-25):
+    """cal's run with the trim pins at code and the clock falling last at last_fall."""
+    time = np.linspace(0, 1.4137e-6, 28275)
+    enable, done = 113.7e-9, 1.0003e-6
+    output = 0.4e-3 + 40e-3 * np.exp(-np.clip(time - 0.95e-6, 0, None) / 5e-9)
+    phase = np.mod(time, 50e-9)
+    clock = 1.8 * ((phase > 0.5e-9) & (phase < 25.5e-9) & (time < last_fall))
+    bits = [(code >> bit) & 1 for bit in range(7)]
+    names = ["time", "v(if_p)", "v(if_n)", "v(en)", "v(done)", "v(clk)", "i(vdd)", "i(vpull_p)", "i(vpull_n)"]
+    columns = [time, 1.2 + output, np.full_like(time, 1.2), 1.8 * (time > enable), 1.8 * (time > done), clock,
+               np.full_like(time, -7.617e-3), np.full_like(time, 0.104e-3), np.full_like(time, 0.013e-3)]
+    names += [f"v(xdut.trim{bit})" for bit in range(7)]
+    columns += [1.8 * bits[bit] * (time > 0.4e-6) for bit in range(7)]
+    write_table(folder / "clock_stop.dat", names, columns)
+    (folder / "clock_stop.txt").write_text(f"vdd 1.8\npulled 1\nstopped {stopped}\n")
+    return done
+
+
+@pytest.mark.parametrize("code", [-25, 19])
+def test_clock_stop_reads_the_code_and_where_the_clock_stopped(tmp_path, code):
+    done = write_clock_stop(tmp_path, 1, last_fall=1.076e-6, code=code)
+    figures = dict(measure.clock_stop(str(tmp_path)))
+    assert figures["code"] == code
+    assert figures["code_at_done"] == code
+    assert figures["offset_mv"] == pytest.approx(0.4, abs=0.01)
+    assert figures["idd_ma"] == pytest.approx(7.5, abs=1e-6)
+    assert figures["done_us"] == pytest.approx(done * 1e6, abs=1e-3)
+    assert figures["clock_low_after_done_ns"] == pytest.approx(75.2, abs=0.1)
+
+
+def test_clock_stopped_too_late_fails(tmp_path):
+    write_clock_stop(tmp_path, 1, last_fall=1.126e-6)
+    with pytest.raises(MeasureError):
+        measure.clock_stop(str(tmp_path))
+
+
+def test_clock_stopped_before_done_fails(tmp_path):
+    write_clock_stop(tmp_path, 1, last_fall=0.976e-6)
+    with pytest.raises(MeasureError):
+        measure.clock_stop(str(tmp_path))
+
+
+def test_running_clock_that_stopped_fails(tmp_path):
+    write_clock_stop(tmp_path, 0, last_fall=1.076e-6)
+    with pytest.raises(MeasureError):
+        measure.clock_stop(str(tmp_path))
+
+
+def test_running_clock_runs_to_the_end(tmp_path):
+    write_clock_stop(tmp_path, 0, last_fall=2e-6)
+    assert dict(measure.clock_stop(str(tmp_path)))["code"] == -25
+
+
 def write_whole(folder, done):
     time = uneven_time(4.2e-6, 200000)
     amplitude = 10 ** (23 / 20) * 1e-3
@@ -225,7 +318,7 @@ def write_whole(folder, done):
     signal = 2e-3 + amplitude / 2 * np.sin(2 * math.pi * 5e6 * time) * (time > tone)
     write_table(folder / "whole.dat", ["time", "v(if_p)", "v(if_n)", "v(done)"],
                 [time, 1.2 + signal, 1.2 - signal, 1.8 * (time > done)])
-    (folder / "whole.txt").write_text(f"vdd 1.8\ntone {tone}\nrf_oc 0.002\nif_hz 5e6\nperiods 2\n")
+    (folder / "whole.txt").write_text(f"vdd 1.8\nramp 1e-6\ntone {tone}\nrf_oc 0.002\nif_hz 5e6\nperiods 2\n")
 
 
 def test_whole_end_to_end(tmp_path):
@@ -234,6 +327,7 @@ def test_whole_end_to_end(tmp_path):
     assert figures["gain_db"] == pytest.approx(23, abs=0.05)
     assert figures["offset_mv"] == pytest.approx(4, abs=0.01)
     assert figures["done_us"] == pytest.approx(3.0, abs=0.001)
+    assert figures["done_after_ramp_us"] == pytest.approx(2.0, abs=0.001)
 
 
 def test_whole_fails_when_the_search_ends_after_the_tone(tmp_path):
