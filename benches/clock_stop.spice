@@ -15,8 +15,8 @@
 * supply current leaves out.
 Vpull_p if_p pull_p 0
 Vpull_n if_n pull_n 0
-XRpull_p pull_p 0 0 sky130_fd_pr__res_high_po_0p35 l={pull_p}
-XRpull_n pull_n 0 0 sky130_fd_pr__res_high_po_0p35 l={pull_n}
+XRpull_p pull_p vss vss sky130_fd_pr__res_high_po_0p35 l={pull_p}
+XRpull_n pull_n vss vss sky130_fd_pr__res_high_po_0p35 l={pull_n}
 
 .control
 save v(if_p) v(if_n) v(en) v(done) v(clk) i(vdd) i(vpull_p) i(vpull_n) v(xdut.trim0) v(xdut.trim1)

@@ -22,8 +22,8 @@ DAC_AT = (72.0, CHANNEL)               # mirrored, so its mix ports face the qua
 QUAD_AT = (0.0, 88.0)
 IFAMP_AT = (92.0, 107.0)
 COMPARATOR_AT = (222.0, 53.3)
-WIDTH = 266.0
-HEIGHT = 181.0
+WIDTH = 272.0                          # east corridor for the LO shunts' vss
+HEIGHT = 197.0                         # north strip for the LO shunts
 
 KICK = 30.0                            # kickback capacitors, 1.8 pF each
 KICK_P_AT = (170.0, 140.0)
@@ -33,6 +33,12 @@ KICK_GROUND = 88.0
 PIN_P = 168.0                          # IF pins rise on met4 beside the capacitors
 PIN_N = 210.0
 VSS_RISER = 159.0                      # the IF amplifier's vss riser on met4
+
+SHUNT = 10.0                           # LO input shunts, 0.2 pF each
+SHUNT_Y = 183.0                        # capm bottom, north of the supply rail
+SHUNT_TAP = 181.0                      # LO lines step from met3 to met4 here
+SHUNT_VSS_Y = 188.0                    # met3 from the bottom plates to the corridor
+SHUNT_VSS_X = 269.0                    # met3 corridor down to the vss rail
 
 VSS_RAIL = (4.0, 7.0)                  # met2 in the south channel
 VDD_RAIL = (178.0, 180.0)              # met2 along the north edge
@@ -118,8 +124,22 @@ def draw(layout):
     # SECONDARY AND LO
     for name in ("sec_p", "sec_n"):
         wiring.pin("met3", name, centre(quad_ports[name]), "west")
+    # Each LO line climbs on met3 across the supply rail, steps to met4 and
+    # runs through the top plate of its shunt to the pin, so the shunt sits
+    # on the pin. The bottom plates are joined on met3 and taken to the vss
+    # rail down the east corridor.
+    shunts = []
     for name in ("lo_p", "lo_n"):
-        wiring.pin("met3", name, centre(quad_ports[name]), "north")
+        x, y = centre(quad_ports[name])
+        wiring.line("met3", (x, y), (x, SHUNT_TAP))
+        wiring.via("met3", "met4", (x, SHUNT_TAP))
+        shunt = mim(canvas, x - SHUNT / 2, SHUNT_Y, SHUNT, SHUNT)
+        wiring.line("met4", (x, SHUNT_TAP), (x, SHUNT_Y + 1.0), width=0.8)
+        wiring.pin("met4", name, (x, SHUNT_Y + SHUNT - 1.0), "north", size=0.8)
+        shunts.append(shunt)
+    wiring.line("met3", (shunts[0]["box"][2] - 0.5, SHUNT_VSS_Y), (SHUNT_VSS_X, SHUNT_VSS_Y), width=1.0)
+    wiring.line("met3", (SHUNT_VSS_X, SHUNT_VSS_Y), (SHUNT_VSS_X, sum(VSS_RAIL) / 2), width=1.0)
+    wiring.via("met2", "met3", (SHUNT_VSS_X, sum(VSS_RAIL) / 2), size=1.0)
     ct_x, ct_y = centre(tail_ports["ct"])
     wiring.line("met3", (ct_x, ct_y), (ct_x, 56.0))
     wiring.via("met3", "met4", (ct_x, 56.0))
