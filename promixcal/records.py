@@ -173,7 +173,7 @@ def table(root):
     band_spec = os.path.join(root, "band", "spec")
     band = swept(band_spec, "conv", "rf_hz")
     frequencies = sorted({frequency for _, frequency in band})
-    lines += [f"Gain over the band: `make band`, run {run_date(band_spec)}, extracted core, -50 dBm,",
+    lines += [f"Gain over the band: `make band`, run {run_date(band_spec)}, extracted LNA and core, -50 dBm,",
               "LO 5 MHz below RF, trim at code 0. Conversion gain in dB.", "",
               "| corner | " + " | ".join(f"{frequency / 1e9:.3f} GHz" for frequency in frequencies) + " |",
               "|---|" + "---|" * len(frequencies)]
@@ -198,7 +198,7 @@ def table(root):
     points = compression_points(compression_spec)
     p1db = input_p1db([level for level, _ in points], [gain for _, gain in points])
     lines += [f"Compression of the chain at tt: `make compression`, run {run_date(compression_spec)},",
-              "extracted core, trim at code 0.", "",
+              "extracted LNA and core, trim at code 0.", "",
               "| input (dBm) | " + " | ".join(f"{level:.1f}" for level, _ in points) + " |",
               "|---|" + "---|" * len(points),
               "| gain (dB) | " + " | ".join(f"{gain:.2f}" for _, gain in points) + " |", "",
@@ -212,7 +212,7 @@ def table(root):
     found, failed = dies(mismatch_spec)
     summary = mismatch_summary(found)
     lines += [f"Offset after trim over {summary['dies'] + len(failed)} mismatch dies: `make mismatch-100`,",
-              f"run {run_date(mismatch_spec)}, model_offset at tt, extracted core.", "",
+              f"run {run_date(mismatch_spec)}, model_offset at tt, extracted LNA and core.", "",
               "| figure | value |", "|---|---|",
               f"| offset after trim, worst (mV) | {summary['worst_offset_mv']:.2f} (die {summary['worst_die']}) |",
               f"| offset after trim, mean (mV) | {summary['mean_offset_mv']:.2f} |",
@@ -229,7 +229,7 @@ def table(root):
 
     clock_spec = os.path.join(root, "clock_stop", "spec")
     lines += [f"Calibration with the clock stopped after done: `make clock-stop`, run {run_date(clock_spec)},",
-              "clock_stop, extracted core, the planted offset of cal. The clock makes its last",
+              "clock_stop, extracted LNA and core, the planted offset of cal. The clock makes its last",
               "pulse after done and then stays low. Every figure is read over the last 100 ns of the run,",
               "which ends 1.3 us after en. The same deck with the clock running on gives the other columns.", "",
               "| corner | code, clock running | code, clock stopped | offset, clock running (mV) "
@@ -241,7 +241,7 @@ def table(root):
     lines.append("")
 
     whole_spec = os.path.join(root, "whole", "spec")
-    lines += [f"The whole circuit at each corner: `make whole-corners`, run {run_date(whole_spec)}, extracted core.",
+    lines += [f"The whole circuit at each corner: `make whole-corners`, run {run_date(whole_spec)}, extracted LNA and core.",
               "A 1 us supply ramp with en high, the search, then the -50 dBm tone.", "",
               "| corner | conversion gain (dB) | offset before the tone (mV) | ramp end to done (us) |",
               "|---|---|---|---|"]

@@ -2,9 +2,17 @@
 
 In the first full sign-off run the whole bench gave no figure: calibration
 was done at 3.002 us, after the tone had started at 3 us (tt, schematic).
+The tone was then moved to 3.6 us, and later back to 3.1 us to shorten the
+run. At 3.1 us the bench gave no figure at ss_cold: with the 1 us ramp the
+bias starts latest there, bias_ready rose at 2.45 us and done at 3.30 us,
+after the tone (2026-12-20, extracted core).
 
-Cause: bias_ready rises about 1.1 us after the 1 us ramp at tt, and the
-search then takes about 0.9 us, which leaves no margin to a tone at 3 us.
+Cause: the time from the end of the ramp to done is the bias's start-up and
+ready delay plus the 0.9 us search, and it follows the corner. A fixed tone
+time has to clear the slowest corner, not the typical one.
 
-Fix: the tone starts at 3.6 us. The bench's post script still fails the run
-whenever done rises after the tone.
+Fix: the tone starts at 3.5 us. whole at the four locked corners
+(`make whole-corners`, 2026-12-21, extracted LNA and core) put done at
+2.95 us at tt, 3.15 us at ss_hot, 3.30 us at ss_cold and 2.75 us at ff_cold,
+so the latest corner leaves 0.2 us before the tone. The bench's post script
+still fails the run whenever done rises after the tone.
