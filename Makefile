@@ -154,9 +154,9 @@ mismatch-codes: rtl extracted
 	signoff sim $(CONFIG) model_offset --corner tt --samples 5 -j $(JOBS)
 	$(PYTHON) -m promixcal.compare_codes > doc/mismatch_codes.md
 
-# The datasheet's curves (needs matplotlib): calibration from the last signoff
-# run, the others from the records, and doc/core_layout.png from the drawn core
-plots: layout
+# The datasheet's curves (needs matplotlib): calibration and stability from the last
+# signoff run, the others from the records, and the layouts' pictures from the GDS
+plots: layout lna-picture lo-pads-picture
 	$(PYTHON) -m pip install --no-cache-dir --disable-pip-version-check -q -r requirements-plots.txt
 	$(PYTHON) -m promixcal.plots
 	$(PYTHON_KLAYOUT) layout/picture.py build/gds/core.gds doc/core_layout.png

@@ -4,8 +4,11 @@
 .include $ROOT/circuits/promixcal.spice
 
 * en rises off the clock grid, once the bias has settled from its operating point.
+* The run ends 1.1 us after en, 0.2 us after done. Read at that end, the
+* offset after trim of cal and cal_neg at the four corners lay within 2 uV of
+* its value in runs that ended 0.2 us later (sign-off run of 2026-12-21).
 * The including deck sets pulses, the clock's number of periods, or 0 to run it on.
-.param enable=113.7n stop={enable+1.3u}
+.param enable=113.7n stop={enable+1.1u}
 .csparam supply={vdd}
 .csparam stop={stop}
 

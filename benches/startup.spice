@@ -7,11 +7,11 @@
 * ramp comes from the row's conditions (1 us and 100 us)
 .param stop={ramp+3u}
 
-* The clock's edges set the time step, so on the slow ramp it starts 40 us
-* before the end (at 60 % of the supply), while the logic is still held in
-* reset well below the 1.46 V or more at which bias_ready can rise. On the
-* fast ramp it runs from the start.
-.param clock_start={max(0, ramp-40u)}
+* The clock's edges set the time step, so on the slow ramp it starts once the
+* supply passes 1.35 V, while the logic is still held in reset below the
+* 1.46 V or more at which bias_ready can rise and at least 1 us before it
+* does. On the fast ramp it runs from the start.
+.param clock_start={ramp > 10u ? ramp*1.35/vdd : 0}
 .csparam ramp={ramp}
 .csparam stop={stop}
 .csparam supply={vdd}

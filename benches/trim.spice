@@ -4,10 +4,14 @@
 .include $ROOT/circuits/frontend.spice
 
 * CODE SEQUENCE
-* Slots of 100 ns after 300 ns of start-up hold the codes
+* Slots of 70 ns after 100 ns of start-up hold the codes
 * 0, 1, 2, 4, 8, 16, 32, 63, -1, -64. Each slot is averaged over its last
-* 49 LO periods (20.04 ns), after 80 ns of settling.
-.param hold=100n start=300n edge=1n
+* 49 LO periods (20.04 ns), after 50 ns of settling. With 100 ns slots after
+* 300 ns, the output at code 0 averaged up to 100 ns and up to 300 ns differed
+* by under 1 uV, and the slowest slot (-64 at ss_hot), averaged after 30 ns,
+* lay within 60 uV of its settled value, about twelve times closer each 10 ns
+* later (trim of the sign-off run of 2026-12-21, four corners).
+.param hold=70n start=100n edge=1n
 .param s1={start+hold} s2={start+2*hold} s7={start+7*hold} s8={start+8*hold} s9={start+9*hold}
 .param high={vdd}
 
@@ -29,13 +33,13 @@ Vtrim6 trim6 vss pwl(0 0 {s8} 0 {s8+edge} {high})
 
 .control
 save v(if_p) v(if_n)
-tran 20p 1.31u 0 20p
+tran 20p 0.81u 0 20p
 set wr_singlescale
 set wr_vecnames
 wrdata trim.dat v(if_p) v(if_n)
-let slot = 100e-9
+let slot = 70e-9
 let window = 49/2.445e9
-let first = 300e-9 + slot - window
+let first = 100e-9 + slot - window
 echo "average $&window" > trim.txt
 echo "code0 $&first" >> trim.txt
 let at = first + slot

@@ -45,9 +45,9 @@ SETTLE = 20e-9
 SWEEP_STEP = 0.2e-9
 
 # CHAIN, AS IN CONV
-CHAIN_RUN = 600e-9
+CHAIN_RUN = 400e-9
 CHAIN_START = 200e-9
-CHAIN_PERIODS = 2
+CHAIN_PERIODS = 1
 
 EXTRACTED = {"mix_p": "xcore.mix_p", "mix_n": "xcore.mix_n", "gate_p": "xcore.xquad_gate_p",
              "gate_n": "xcore.xquad_gate_n", "vlo": "xcore.xquad_vlo"}

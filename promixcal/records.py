@@ -231,7 +231,7 @@ def table(root):
     lines += [f"Calibration with the clock stopped after done: `make clock-stop`, run {run_date(clock_spec)},",
               "clock_stop, extracted LNA and core, the planted offset of cal. The clock makes its last",
               "pulse after done and then stays low. Every figure is read over the last 100 ns of the run,",
-              "which ends 1.3 us after en. The same deck with the clock running on gives the other columns.", "",
+              "which ends 1.1 us after en. The same deck with the clock running on gives the other columns.", "",
               "| corner | code, clock running | code, clock stopped | offset, clock running (mV) "
               "| offset, clock stopped (mV) | clock low from done plus (ns) |",
               "|---|---|---|---|---|---|"]
