@@ -37,7 +37,7 @@ XMBPE cmp_en_t cmp_en_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 
 * BIAS DIODE
 * The cell gates put about 9 pF on ib_dac, which takes about 1 us to charge from 7.5 uA
 * at start-up. The bias must not report ready before then.
-XMD ib_dac ib_dac vss vss sky130_fd_pr__nfet_01v8 w=1 l=12 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=7 mult=7 ; I_u of ib_dac/7 puts the step at 2.03 mV at tt (trim bench)
+XMD ib_dac ib_dac vss vss sky130_fd_pr__nfet_01v8 w=1 l=12 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=7 mult=7 ; I_u of ib_dac/7 puts the step at 2.06 mV at tt (trim bench)
 
 * CURRENT CELLS
 * Unit of W 1 L 12 for about 0.7 % current spread

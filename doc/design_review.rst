@@ -7,9 +7,13 @@ and drawn-core sections before they were built. Every finding that held is
 listed here with its fix and the run that shows the fix holds. Runs are
 benches of ``signoff/promixcal.toml`` unless named otherwise, and since the
 core is drawn every bench simulates its reduced extraction. Every finding
-now has its covering run in CI (the run of 2026-12-20 on commit 7465ede,
-every configuration at SIGNOFF PASS), and ``signoff/pending`` is empty. Figures in
-the failing-case column are the reviews' own hand estimates.
+has its covering run in CI. The first three reviews' runs were those of
+2026-12-20 on commit 7465ede, before the package; the figures of the
+package review's rows come from the sign-off run of 2026-12-21 named in the
+README, with the LNA and the core extracted and every configuration at
+SIGNOFF PASS. ``signoff/pending`` holds one row, the LO pad diodes, whose
+reason is the simulator's (see finding 17). Figures in the failing-case
+column are the reviews' own hand estimates.
 
 First review
 ------------
@@ -293,3 +297,101 @@ each by the run named, and hold as stated.
      - The check runs before the extraction
        (``doc/failures/flow-drc-after-extraction.md``).
      - sar_flow (logic_route_violations)
+
+Review of the built circuit with its package
+--------------------------------------------
+
+After every row was met, a review put the built circuit where silicon puts
+it: behind a pad, ESD diodes and bondwires, with a supply that is not ideal.
+Its failing cases are hand estimates and short edited copies of lna_sp and
+lna_noise. The fixes follow the plan's section Beyond the specification,
+and no limit was eased. Figures in the covering-run column are from the
+sign-off runs named in the README's results section, with the LNA and the
+core extracted, unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run
+   * - 17
+     - rf_in was a bare node with no pad and no ESD, and Cin's bottom plate
+       sat on M1's gate. A 250 fF pad took S11 at ss_hot to -6.4 dB and the
+       noise figure to 5.35 dB, and 5 pF of Cin against about 0.7 pF at the
+       gate would put most of an ESD pulse on M1's oxide.
+     - serious
+     - rf_in, lo_p and lo_n are pads with a pd2nw diode to vdd and a pw2nd
+       diode from vss, each 72 um of junction edge for 0.67 A (1 kV HBM),
+       with the hand calculation beside them in ``lna.spice`` and
+       ``lo_pads.spice``. Cin turns its bottom plate to the pad, the
+       fixture puts 100 fF of pad on rf_in, and the match is retuned for
+       them: Ls 2.0 nH, Cex 75 fF, Lg 8.35 nH
+       (``doc/failures/lna-package-match.md``,
+       ``doc/failures/lna-drawn-match.md``). The LO pad diodes are drawn
+       and signed off in their own cell; the front end's transients run
+       without them (``signoff/pending``, row lo_pad_diodes).
+     - lna_sp and lna_noise at every locked corner (s11, lna_noise_figure)
+       and crossing (s11_crossed, lna_noise_figure_crossed), with the
+       fixture and the extracted LNA: S11 at most -11.07 dB and noise figure at most 3.31 dB over the four corners and nine crossings. lna_alone_s11 of
+       ``signoff/lna.toml`` at the four corners; lo_pad_loading of
+       ``signoff/lo_pads.toml``
+   * - 18
+     - vss was ideal inside the LNA's degeneration loop, so ground
+       inductance added to Ls unseen: 0.5 nH took S11 at ff_cold to
+       -7.25 dB.
+     - serious
+     - ``benches/fixtures.spice`` holds the package once: 100 fF of pad and
+       one 1 nH, 0.1 ohm bondwire on rf_in, lo_p and lo_n, three in
+       parallel on vdd and on vss. Every bench of every configuration uses
+       it, the model's decks and core_trim among them, with sources and
+       loads on the board side and the logic's inputs on the die's vss
+       (``doc/failures/package-logic-ground.md``). Ls is retuned with it.
+     - every bench; lna_sp and lna_noise as above; conv at every corner
+       (21.4 to 25.9 dB over the corners and crossings)
+   * - 19
+     - No decoupling: with 1 nH on vdd the chip's supply carried 0.79 of the
+       source's open-circuit RF voltage.
+     - serious
+     - 50 pF of MOS decoupling from vdd to vss beside M1 and the primary,
+       and 50 pF more behind 4.2 ohm of poly that damps the rails' 830 MHz
+       resonance with the bondwires, which had made the LNA unstable
+       (``doc/failures/lna-supply-resonance.md``). A project row holds the
+       LNA with its package unconditionally stable.
+     - LVS of ``signoff/lna.toml`` (the decoupling drawn);
+       lna_stability at every locked corner (mu at least 1 from 0.1 to
+       20 GHz, least mu 1.254); conv with the package
+   * - 20
+     - The comparator's offset and decision time were measured with its
+       inputs forced through 2 ohm, which hides the kickback that the IF
+       amplifier's output resistance and capacitance turn into a
+       differential error.
+     - minor
+     - Both are measured as the IF amplifier drives the comparator: a
+       current into the mix nodes sets the IF output, in the comparator
+       bench as levels and in model_offset as slow ramps of both
+       directions. The datasheet states the IF load balance that the
+       offset figures assume.
+     - comparator at every locked corner and crossing (comparator_decision,
+       comparator_decision_crossed: at most 17.4 ns at the corners and 17.4 ns at the crossings); model_offset over 30 seeds
+       (comparator_offset_sigma: 0.31 mV)
+   * - 24
+     - M1 and its cascode stacked on an uncontacted middle diffusion would
+       give 30 separate mid nets, which fail LVS against ``lna.spice`` and
+       keep 60 instances in the reduction where the schematic has 2.
+     - serious
+     - ``layout/lna.py`` contacts the shared middle diffusion and straps it
+       into the one mid net, and ``promixcal/reduce.py`` serves the LNA as
+       it serves the core.
+     - LVS of ``signoff/lna.toml``; the reduction keeps 45 instances, one a line as in the schematic's 19 lines with their 28 parallel strips, from Magic's 578 devices; CI's
+       CPU minutes in the README
+
+The same review named two gaps that are no fault of the built circuit. The
+20 MHz clock's 122nd harmonic, 2.440 GHz, is the image of the 2.445 GHz LO
+and converts to 5 MHz while the clock runs after done. The logic needs no
+clock after done, and clock_stop (``make clock-stop``, ``doc/records.md``)
+leaves the same code (-25) and offset (0.68 mV) at tt as the same run with the clock running on. The chain's noise figure is the subject of the plan's section
+The chain's noise.

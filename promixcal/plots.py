@@ -156,14 +156,17 @@ SIGNOFF_PLOTS = ("calibration", "stability")
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="The datasheet's curves, from a sign-off run and the longer records.")
-    parser.add_argument("plots", nargs="*", choices=PLOTS, default=list(PLOTS))
+    parser.add_argument("plots", nargs="*", help=f"the plots to make, of {', '.join(PLOTS)}; all when none is named")
     parser.add_argument("--spec", default="build/signoff/promixcal/spec", help="a sign-off run's spec folder")
     parser.add_argument("--records", default="build/records")
     parser.add_argument("--out", default="doc")
     arguments = parser.parse_args(argv)
+    unknown = [name for name in arguments.plots if name not in PLOTS]
+    if unknown:
+        parser.error(f"no plot {', '.join(unknown)}")
     os.makedirs(arguments.out, exist_ok=True)
     try:
-        for name in arguments.plots:
+        for name in arguments.plots or PLOTS:
             source = arguments.spec if name in SIGNOFF_PLOTS else arguments.records
             globals()[name](source, os.path.join(arguments.out, f"{name}.png"))
     except MeasureError as error:

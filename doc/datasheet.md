@@ -7,24 +7,31 @@ switching quad directly, so the mixer has no RF transconductor pair. A
 degenerated IF amplifier gives a differential output at 5 MHz. After enable,
 a successive-approximation search through a StrongARM comparator sets a
 signed 7-bit current DAC at the quad loads and removes the IF offset that LO
-self-mixing and mismatch leave, in under 1 us.
+self-mixing and mismatch leave, in under 1 us. Every figure below is taken
+with the IP in its package: pads, ESD diodes, decoupling and bondwires.
 
-- Conversion gain 25.3 dB at typical, at least 24.6 dB over 2.40 to 2.50 GHz
-  and the four locked corners
-- LNA noise figure at most 3.94 dB, S11 at most -11.3 dB over the band
-- Offset after trim at most 1.3 mV on every corner, at most
-  3.52 mV over 100 mismatch dies (model)
-- Calibration done 0.89 us after enable
-- 7.74 mA from 1.8 V at typical, LO drive excluded, plus about 30 uA of
+- Conversion gain 24.84 dB at typical, 21.4 to 25.9 dB over the four locked corners
+  and nine crossings
+- S11 at most -11.1 dB and LNA noise figure at most 3.31 dB over
+  2.40 to 2.50 GHz, every locked corner and crossing, behind the package
+- Unconditionally stable with its package from 0.1 to 20 GHz (mu at least
+  1.254)
+- Offset after trim at most 1.40 mV on every locked corner and crossing, at most
+  1.99 mV over 100 mismatch dies (model)
+- Calibration done 0.89 us after enable, 1.75 to 2.30 us after a 1 us
+  supply ramp
+- 7.64 mA from 1.8 V at typical, LO drive excluded, plus about 30 uA of
   logic at 20 MHz
-- Mixer core of 0.048 mm2 drawn, DRC and LVS clean
+- Core (0.054 mm2) and LNA (0.033 mm2) drawn, DRC and LVS clean, every
+  bench on their extractions; the LO pads' diodes are drawn apart (see
+  Limitations)
 
 ```
- 50 ohm ── Lg (off chip) ── rf_in ── LNA ── primary ═╗ transformer (Q 8)
-                                     sec_p ═══ ct ═══ sec_n
-                                                │ tail 1.0 mA
- lo_p, lo_n ── C_LO ──> quad ──> mix_p, mix_n ── R_L, C_F, trim DAC
-                                   └──> IF amplifier ──> if_p, if_n ──> comparator
+ 50 ohm ── Lg (board) ── bondwire ── rf_in pad ── LNA ── primary ═╗ transformer (Q 8)
+                                                  sec_p ═══ ct ═══ sec_n
+                                                             │ tail 1.0 mA
+ lo_p, lo_n ── bondwires ── pads ── C_LO ──> quad ──> mix_p, mix_n ── R_L, C_F, trim DAC
+                                                └──> IF amplifier ──> if_p, if_n ──> comparator
  clk, en ──> SAR logic ──> trim[6:0], cmp_en, done
 ```
 
@@ -32,13 +39,18 @@ self-mixing and mismatch leave, in under 1 us.
 
 | port | direction | function |
 |---|---|---|
-| vdd, vss | supply | 1.62 to 1.98 V, one supply for the analog blocks and the logic |
-| rf_in | in | RF pad, from 50 ohm through the off-chip gate inductor Lg (6.3 nH, Q 30) |
-| lo_p, lo_n | in | differential LO, -2 dBm available per side from 50 ohm, 5 MHz below RF |
-| if_p, if_n | out | differential IF, for a load of 10 kohm and 1 pF |
-| clk | in | 20 MHz calibration clock |
+| vdd, vss | supply | 1.62 to 1.98 V, one supply for the analog blocks and the logic; 100 pF of decoupling on chip beside the LNA |
+| rf_in | in | RF pad with ESD diodes to both rails, from 50 ohm through the off-chip gate inductor Lg (8.35 nH, Q 30) |
+| lo_p, lo_n | in | differential LO pads, -2 dBm available per side from 50 ohm, 5 MHz below RF |
+| if_p, if_n | out | differential IF, for a balanced load of 10 kohm and 1 pF |
+| clk | in | 20 MHz calibration clock. Stop it after done (see Calibration) |
 | en | in | enable, asynchronous. Low resets the logic and holds trim code 0 |
 | done | out | calibration finished. The trim is held until en falls |
+
+rf_in, lo_p and lo_n each carry a pd2nw diode to vdd and a pw2nd diode from
+vss of 72 um junction edge, sized for 1 kV HBM (0.67 A). The rail clamp
+between vdd and vss belongs to the chip's pad ring and is not part of the
+IP.
 
 ## Operating conditions
 
@@ -46,10 +58,11 @@ self-mixing and mismatch leave, in under 1 us.
 |---|---|
 | supply | 1.62 to 1.98 V |
 | temperature | -40 to 85 C |
-| RF source | 50 ohm, behind Lg of Q 30; Ls (on chip, Q 8) and the transformer (Q 8) are part of the IP |
+| package | as characterised: 100 fF of pad on rf_in, one bondwire of 1 nH and 0.1 ohm on rf_in, lo_p and lo_n, three in parallel on vdd and on vss |
+| RF source | 50 ohm, behind Lg of 8.35 nH at Q 30 on the board; Ls (on chip, Q 8) and the transformer (Q 8) are part of the IP |
 | LO | 2.395 to 2.495 GHz, -2 dBm available per side |
-| clock | 20 MHz, 1 ns edges |
-| IF load | 10 kohm and 1 pF, differential |
+| clock | 20 MHz, 1 ns edges, during calibration |
+| IF load | 10 kohm and 1 pF between if_p and if_n, equal on both sides |
 
 ## Calibration
 
@@ -70,6 +83,20 @@ keeps the code nearest zero offset. done then rises, cmp_en falls and the
 comparator stops clocking. en low resets the logic at once, and a new
 search starts when it rises again.
 
+With en high through a 1 us supply ramp, done rises this long after the end
+of the ramp (whole, `make whole-corners`, 2026-12-21, extracted LNA and
+core):
+
+| corner | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| end of ramp to done (us) | 1.95 | 2.15 | 2.30 | 1.75 |
+
+**Stop the clock after done.** The logic needs no clock once done is high.
+The 20 MHz clock's 122nd harmonic is 2.440 GHz, the image of the 2.445 GHz
+LO, and a running clock converts to exactly 5 MHz. cal at tt with the clock
+stopped 100 ns after done keeps the same code (-25) and offset (0.68 mV) as
+with it running (clock_stop, `make clock-stop`, 2026-12-21).
+
 ## Electrical characteristics
 
 The locked corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold
@@ -78,46 +105,47 @@ transistors. The crossings are nine more corners that set the process
 against supply, temperature and the passives. Source names what was
 simulated:
 
-- extracted: ngspice on the reduction of Magic's extraction of the drawn
-  core (quad, tail, trim DAC, IF amplifier, comparator), with the LNA,
-  transformer and bias as schematics, which are not drawn;
+- extracted: ngspice on the reductions of Magic's extractions of the drawn
+  LNA and core, with Ls, Lg, the transformer and the package lumped and the
+  bias as its schematic, which is not drawn;
 - model: the Python model of `promixcal/model.py`, from block runs at the
   same corner;
 - flow: the OpenROAD flow's reports for the logic.
 
-CI is the sign-off run of 2026-12-20 on commit 7465ede (`.ci/run` on a clean
-clone, every configuration ending SIGNOFF PASS). The crossings come from
-`make crossings` and the records from the make targets named beside them,
-all of the same day.
+CI is CI's run of 2026-12-21 on a clean clone of commit f50396e, held to two
+cores, named in the README (every configuration ending SIGNOFF PASS). The crossings come from `make
+crossings` and the records from the make targets named beside them.
 
 | parameter | limit | tt | ss_hot | ss_cold | ff_cold | crossings | source, run |
 |---|---|---|---|---|---|---|---|
-| conversion gain at 2.45 GHz, -50 dBm (dB) | at least 14 | 25.26 | 26.68 | 26.51 | 25.31 | 21.0 to 28.4 | extracted, CI; crossings by `make crossings` |
-| conversion gain over 2.40 to 2.50 GHz (dB) | | 24.63 to 25.89 | 25.98 to 27.32 | 25.88 to 27.06 | 24.78 to 25.84 | | extracted, `make band` |
-| LNA noise figure, worst in band (dB) | at most 5 | 2.85 | 3.94 | 2.78 | 1.85 | at most 3.79 | extracted, CI |
-| S11, worst in band (dB) | at most -8 (stretch -10) | -23.8 | -17.2 | -16.7 | -11.3 | at most -14.6 | extracted, CI |
-| input 1 dB compression (dBm) | at least -30 (stretch) | -19.4 | -18.8 | -22.5 | -22.4 | | model, CI |
-| input 1 dB compression, chain at tt (dBm) | | -17.5 | | | | | extracted, `make compression` |
-| trim step (mV) | at most 3 | 2.03 | 2.45 | 1.74 | 1.63 | at most 2.47 | extracted, CI |
-| trim range, each sign (mV) | at least 90 | 128.9 | 154.7 | 110.5 | 103.6 | at least 102 | extracted, CI |
-| offset after trim, planted offset of either sign (mV) | at most 6 | 1.29 | 0.31 | 0.22 | 0.41 | at most 0.93 | extracted, CI |
-| calibration time from en (us) | at most 1.2 | 0.891 | 0.890 | 0.888 | 0.890 | at most 0.891 | extracted, CI |
-| supply current after calibration, LO drive excluded (mA) | at most 10.5 at tt | 7.74 | | | | | extracted, CI |
-| bias start-up after a 1 us ramp (us) | at most 2 | 0.21 | 0.39 | 0.62 | 0.06 | at most 0.69 | extracted, CI |
-| peak supply current during start-up, 1 us ramp (mA) | | 8.76 | 8.21 | 5.96 | 9.81 | at most 10.6 | extracted, CI |
+| conversion gain at 2.45 GHz, -50 dBm (dB) | at least 14 | 24.84 | 23.56 | 23.73 | 25.90 | 21.4 to 25.8 | extracted, CI; crossings by `make crossings` |
+| conversion gain over 2.40 to 2.50 GHz (dB) | | 24.34 to 25.22 | 22.76 to 24.30 | 22.97 to 24.41 | 25.75 to 25.93 | | extracted, `make band` |
+| LNA noise figure, worst in band (dB) | at most 5 | 2.51 | 3.31 | 2.34 | 1.70 | at most 3.20 | extracted, CI; crossings by `make crossings` |
+| S11, worst in band (dB) | at most -8 (stretch -10) | -12.87 | -11.07 | -11.44 | -11.09 | at most -11.2 | extracted, CI; crossings by `make crossings` |
+| LNA with its package, least mu over 0.1 to 20 GHz | at least 1 (project) | 1.256 | 1.256 | 1.256 | 1.254 | | extracted, CI |
+| LO at the RF port, board side of Lg (dBm) | printed | -110.7 | -110.3 | -110.3 | -110.9 | | extracted, CI |
+| input 1 dB compression, model (dBm) | at least -30 (stretch) | at least -25 | at least -25 | at least -25 | at least -25 | | model, CI |
+| gain drop at -25 dBm, chain at tt (dB) | | 0.18 | | | | | extracted, `make compression` |
+| trim step (mV) | at most 3 | 2.06 | 2.34 | 1.73 | 1.68 | at most 2.50 | extracted, CI; crossings by `make crossings` |
+| trim range, each sign (mV) | at least 90 | 130.4 | 148.1 | 109.2 | 106.5 | at least 99.7 | extracted, CI; crossings by `make crossings` |
+| offset after trim, planted offset of either sign (mV) | at most 6 | 0.70 | 1.40 | 0.36 | 0.33 | at most 1.06 | extracted, CI; crossings by `make crossings` |
+| calibration time from en (us) | at most 1.2 | 0.891 | 0.889 | 0.887 | 0.887 | at most 0.891 | extracted, CI; crossings by `make crossings` |
+| supply current after calibration, LO drive excluded (mA) | at most 10.5 at tt | 7.64 | | | | | extracted, CI |
+| bias start-up after a 1 us ramp (us) | at most 2 | 0.20 | 0.37 | 0.59 | 0.04 | at most 0.67 | extracted, CI; crossings by `make crossings` |
+| peak supply current during start-up, 1 us ramp (mA) | | 9.02 | 8.48 | 6.15 | 9.97 | at most 10.9 | extracted, CI; crossings by `make crossings` |
 | supply at which bias_ready rises, 100 us ramp (V) | at most 1.6 (project) | 1.478 | 1.500 | 1.485 | 1.464 | | extracted, CI |
-| comparator decision, 0.5 mV after the other sign (ns) | at most 24 (project) | 10.9 | 17.3 | 16.4 | 7.9 | at most 17.3 | extracted, CI |
-| model against transistors, conversion gain (dB) | at most 1 | 0.42 | 0.55 | 0.24 | 0.79 | | model and extracted, CI |
+| comparator decision, 0.5 mV after the other sign (ns) | at most 24 (project) | 10.9 | 17.4 | 16.4 | 7.7 | at most 17.4 | extracted, CI; crossings by `make crossings` |
+| model against transistors, conversion gain (dB) | at most 1 | 0.13 | 0.09 | 0.03 | 0.25 | | model and extracted, CI |
 
 Over mismatch, at tt with fixed seeds:
 
 | parameter | limit | 30 seeds (CI) | 100 seeds (`make mismatch-100`) | source |
 |---|---|---|---|---|
-| offset after trim, worst (mV) | at most 6 | 3.52 | 3.52 | model, from each die's extracted figures |
-| offset before trim (mV) | printed | -24.3 to 16.3 | -24.3 to 18.3 (sigma 10.2) | extracted |
-| comparator offset, sigma (mV) | at most 0.55 (project) | 0.43 | 0.36 | extracted |
-| range left beyond the offset before trim, least (mV) | at least 0 (project) | 106.8 | 106.8 | extracted |
-| LNA current, sigma over mean | at most 0.05 (project) | 0.040 | | schematic LNA and bias |
+| offset after trim, worst (mV) | at most 6 | 1.54 | 1.99 (die 65) | model, from each die's extracted figures |
+| offset before trim (mV) | printed | -16.3 to 16.3 | -22.2 to 16.3, sigma 8.2 | extracted |
+| comparator offset as the IF amplifier drives it, sigma (mV) | at most 0.55 (project) | 0.31 | 0.37 | extracted |
+| range left beyond the offset before trim, least (mV) | at least 0 (project) | 107.7 | 105.9 | extracted |
+| LNA current, sigma over mean | at most 0.05 (project) | 0.045 | | extracted LNA, schematic bias |
 
 The calibration benches plant an offset of about 50 mV of either sign with
 unequal resistors at the IF outputs, because a corner run carries no
@@ -125,18 +153,51 @@ mismatch. The mismatch figures come from model_offset, which takes each
 die's bit weights, offset before trim and comparator offset from ngspice in
 one session and runs the search of the logic on them.
 
+**IF load balance.** The comparator's offset and decision time are measured
+as the IF amplifier drives the comparator, with the balanced load of the
+operating conditions (10 kohm and 1 pF between if_p and if_n, no load to
+vss). The comparator's clocked input pair pulls a common-mode charge from
+both IF outputs, and the IF amplifier's output resistance and the
+capacitance on each output turn any imbalance between the two sides' loads
+into a differential error at the decision. The offset figures assume loads
+balanced to within a few percent; a design review estimated 0.25 to 0.53 mV
+of error for a 5 % imbalance in the capacitance to vss, which was not
+simulated here. The calibration benches' planted offset is such an
+imbalance (11.7 and 90 kohm), and the offsets after trim above include it.
+
+## LO leakage
+
+The LO reaches the RF port through the quad's gate-drain overlap, the
+secondary and the LNA's reverse isolation. It radiates from the antenna and
+self-mixes into the offset. conv prints the 2.445 GHz tone at the board side
+of Lg (CI):
+
+| corner | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| LO at the RF port (dBm) | -110.7 | -110.3 | -110.3 | -110.9 |
+
+## Stability
+
+The LNA with its package, decoupling and the quad as its load is
+unconditionally stable from 0.1 to 20 GHz at every locked corner: mu, from
+a two-port .ac between the board side of Lg and the secondary, is at least
+1.254 (lna_stability, CI). At tt:
+
+![stability](stability.png)
+
 ## Supply current
 
 | block | mA at tt |
 |---|---|
-| analog, after calibration, LO drive excluded (extracted, CI) | 7.74 |
+| analog, after calibration, LO drive excluded, pull resistors of the bench excluded (extracted, CI) | 7.64 |
 | logic at 20 MHz (flow, fast library at 1.95 V, over 1.8 V) | 0.030 |
-| total | 7.77 |
+| total | 7.67 |
 
 The logic runs in ngspice through d_cosim and draws no current there, so its
 share is taken from the flow's power report with the activity that the flow
 script prints (cmp toggling a quarter of the cycles, en and bias_ready
-held). The comparator clocks only during calibration.
+held). The comparator clocks only during calibration, and the logic draws
+next to nothing once the clock stops after done.
 
 ## Behavioural model
 
@@ -147,24 +208,23 @@ with the figure that a block run at the same corner gives it:
 
 | stage | figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| LNA, primary current per volt on the matched input | g_lna (mS) | 199.0 | 221.5 | 217.6 | 196.6 |
-| transformer, quad current over primary current, quad held | T | 0.0748 | 0.0676 | 0.0692 | 0.0915 |
-| quad, IF current over RF current, core alone with the LO running | c (2/pi ideal) | 0.602 | 0.601 | 0.607 | 0.610 |
-| loads of the mix nodes at 5 MHz | Z_L (ohm) | 1362 | 1575 | 1501 | 1149 |
-| IF amplifier into its load | A_IF | 1.573 | 1.623 | 1.586 | 1.601 |
-| model conversion gain, -50 dBm | (dB) | 25.68 | 27.23 | 26.74 | 26.10 |
-| chain on transistors, -50 dBm | (dB) | 25.26 | 26.68 | 26.51 | 25.31 |
+| LNA, primary current per volt on the matched input | g_lna (mS) | 197.2 | 167.8 | 164.4 | 216.2 |
+| transformer, quad current over primary current, quad held | T | 0.0748 | 0.0674 | 0.0691 | 0.0911 |
+| quad, IF current over RF current, LO running | c (2/pi ideal) | 0.612 | 0.614 | 0.616 | 0.603 |
+| loads of the mix nodes at 5 MHz | Z_L (ohm) | 1212 | 1321 | 1380 | 1008 |
+| IF amplifier into its load | A_IF | 1.573 | 1.623 | 1.586 | 1.599 |
+| model conversion gain, -50 dBm | (dB) | 24.71 | 23.47 | 23.70 | 25.64 |
+| chain on transistors, -50 dBm (conv) | (dB) | 24.84 | 23.56 | 23.73 | 25.90 |
 
 D is the IF amplifier's describing function from its static curve, and the
 RF stages' compression is interpolated from held-quad transients at levels
-up to -10 dBm. The model lies above the chain at every corner, by 0.24 to
-0.79 dB, because the core alone misses the current that the secondary
-supplies while the switches change over and the IF current that leaks back
-into it. The model's noise figure of the whole chain, 16.2 to 20.0 dB single
-sideband, is an estimate from .noise with the quad held in each LO state,
-because ngspice has no periodic noise analysis. It counts the held switches'
-1/f noise at 5 MHz in full and misses the noise added while they change
-over, so it can be wrong in either direction.
+up to -25 dBm. c, Z_L and A_IF come from a run in which the primary drives
+the transformer and the core with the LO running, beside a silent LNA. The
+model's noise figure of the whole chain, 19.3 to 20.5 dB single sideband, is
+an estimate from .noise with the quad held in each LO state, because ngspice
+has no periodic noise analysis. It counts the held switches' 1/f noise at
+5 MHz in full and misses the noise added while they change over, so it can
+be wrong in either direction.
 
 ## Logic
 
@@ -177,7 +237,7 @@ sky130hd (`make sar-flow`), timed at the slow (ss, -40 C, 1.60 V) and fast
 | worst setup slack, 50 ns clock (ns) | 2.34 (slow library) |
 | worst hold slack (ns) | 0.098 (fast library) |
 | routing and antenna violations | 0 |
-| power at 20 MHz (uW) | 53.3 at the fast library, 35.5 at the slow |
+| power at 20 MHz (uW) | 53.3 at the fast library |
 
 `benches/sar_bench.sv` checks the search in Icarus around a behavioural
 offset, DAC and comparator over 389 cases, every trim code kept at least
@@ -186,22 +246,34 @@ reset has acted.
 
 ## Layout
 
-The core (quad, tail, trim DAC, IF amplifier, comparator) is drawn by
-`layout/core.py` and measures 266 by 181.7 um (0.048 mm2, against the plan's
-0.03 mm2). It is clean in the kit's KLayout DRC deck and in Magic, and
-matches `circuits/core.spice` in netgen.
+The core (quad, tail, trim DAC, IF amplifier, comparator, kickback and LO
+shunt capacitors) is drawn by `layout/core.py` and measures 272.3 by
+197.5 um (0.054 mm2, against the plan's 0.03 mm2). The LNA (M1 and its
+cascode, replica, pad diodes, Cin, Cex, tuning capacitor, bias filters,
+resistors and 100 pF of decoupling) is drawn by `layout/lna.py` and measures
+404.8 by 82.7 um (0.033 mm2); Ls, Lg and the transformer are off its layout,
+with pins for their terminals. The LO pads' diodes are drawn by
+`layout/lo_pads.py` (13.2 by 47.0 um). Each is clean in the kit's KLayout
+DRC deck and in Magic, matches its schematic in netgen, and has a LEF
+abstract written by Magic.
+
+Core:
 
 ![core layout](core_layout.png)
+
+LNA:
+
+![LNA layout](lna_layout.png)
 
 ## Curves
 
 Conversion gain, LNA noise figure and S11 over the band at the four locked
-corners (`make band`, 2026-12-20, extracted):
+corners (`make band`, 2026-12-21, extracted):
 
 ![band](band.png)
 
-The model's compression curve at tt with the chain's transient points
-(`make compression`, 2026-12-20, extracted):
+The model's compression curve at tt with the chain's transient points up to
+-25 dBm (`make compression`, 2026-12-21, extracted):
 
 ![compression](compression.png)
 
@@ -211,12 +283,12 @@ extracted):
 ![calibration](calibration.png)
 
 Trim transfer at the four corners, from the trim bench's bit weights with the
-LO running (`make transfer`, 2026-12-20, extracted):
+LO running (`make transfer`, 2026-12-21, extracted):
 
 ![trim](trim.png)
 
 Offset before and after trim over 100 mismatch seeds (`make mismatch-100`,
-2026-12-20, model from extracted figures):
+2026-12-21, model from extracted figures):
 
 ![offsets](offsets.png)
 
@@ -224,14 +296,18 @@ The plots are made by `promixcal/plots.py` (`make plots`).
 
 ## Limitations
 
-- The LNA, transformer and bias are not drawn, so every figure above comes
-  from their schematics with estimated wire loads.
+- The LO pads' ESD diodes are drawn and signed off in their own cell, but
+  every figure above was simulated without them: ngspice-45 stops any
+  transient once the kit's pw2nd diode is forward biased past 0.1 V, which
+  the LO does on every cycle. Their .ac loading of the LO is -0.033 to 0.004 dB.
+- The bias is not drawn, so its figures come from its schematic.
+- Ls, Lg, the transformer and the bondwires are lumped, with no coupling
+  between bondwires.
 - ngspice has no periodic noise analysis and its devices are silent in
   transient. The noise figure is that of the LNA into the secondary, and the
   model's noise of the clocked mixer is an estimate from .noise with the
-  quad held in each LO state.
-- The core is 61 % over the plan's area budget.
-- The model's compression point at tt (-19.4 dBm) lies 1.9 dB below the
-  chain's (-17.5 dBm), and its curve stops at -20 dBm, where the IF
-  amplifier's swept curve ends at ss_hot. The model's gain agrees with the
-  chain within 0.79 dB, against the specification's 1 dB.
+  quad held in each LO state. At 19.3 to 20.5 dB (CI) it is far above the LNA's.
+- The model's RF levels and the compression record stop at -25 dBm, where
+  the rf_in pad's lower diode reaches the same ngspice limit; the input
+  compression point is at least -25 dBm.
+- The core is 79 % over the plan's area budget.
