@@ -466,7 +466,8 @@ fault: the winding fault reruns only the model's stage runs (model_gain);
 the slow start-up ramp runs at a 100 ns step and starts its clock at 1.35 V;
 conv and the model's chain read one IF period where they read two (the gain
 moved by under 0.002 dB); trim's slots are 70 ns after 100 ns where they
-were 100 ns after 300 ns (the figures moved by under 1 uV); calibration ends
+were 100 ns after 300 ns (at tt the step moved by 0.3 uV and the ranges
+by 3 uV); calibration ends
 1.1 us after en where it ended 1.3 us after (the offsets moved by under
 2 uV); the LO shunts and xtrtol = 7 took the LO transients back to about
 their least number of steps (`doc/failures/lo-pin-ringing.md`). Two more
