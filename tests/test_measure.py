@@ -288,20 +288,13 @@ def test_clock_stop_reads_the_code_and_where_the_clock_stopped(tmp_path, code):
     assert figures["clock_low_after_done_ns"] == pytest.approx(75.2, abs=0.1)
 
 
-def test_clock_stopped_too_late_fails(tmp_path):
-    write_clock_stop(tmp_path, 1, last_fall=1.126e-6)
-    with pytest.raises(MeasureError):
-        measure.clock_stop(str(tmp_path))
-
-
-def test_clock_stopped_before_done_fails(tmp_path):
-    write_clock_stop(tmp_path, 1, last_fall=0.976e-6)
-    with pytest.raises(MeasureError):
-        measure.clock_stop(str(tmp_path))
-
-
-def test_running_clock_that_stopped_fails(tmp_path):
-    write_clock_stop(tmp_path, 0, last_fall=1.076e-6)
+@pytest.mark.parametrize("stopped, last_fall", [
+    (1, 1.126e-6),      # stopped too late after done
+    (1, 0.976e-6),      # stopped before done
+    (0, 1.076e-6),      # a running clock that stopped
+])
+def test_clock_in_the_wrong_place_fails(tmp_path, stopped, last_fall):
+    write_clock_stop(tmp_path, stopped, last_fall=last_fall)
     with pytest.raises(MeasureError):
         measure.clock_stop(str(tmp_path))
 
