@@ -50,3 +50,14 @@ Rlo_n open_n lo_n 50
 Rload if_p if_n 10k
 Cload if_p if_n 1p
 .ends if_load
+
+* LOGIC BUFFER
+* Two inverters of kit devices, sized as the library's inv_2, on the die's
+* supply: the integrator's cells that carry a digital source to clk or en,
+* which can drive no higher than the die's own vdd.
+.subckt logic_buffer in out vdd vss
+XN1 middle in vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=2 mult=2 ad=0.19 as=0.19 pd=1.88 ps=1.88
+XP1 middle in vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN2 out middle vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=2 mult=2 ad=0.19 as=0.19 pd=1.88 ps=1.88
+XP2 out middle vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends logic_buffer

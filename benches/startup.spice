@@ -1,11 +1,11 @@
-* startup: supply ramp with en high and the LO off, bias start-up, bias_ready and the trim it leads to
+* startup: supply ramp with en high and the LO off, bias start-up, bias_ready and the trim it leads to against a planted offset
 .include $ROOT/benches/fixtures.spice
 .include $ROOT/circuits/core.spice
 .include $ROOT/circuits/frontend.spice
 .include $ROOT/circuits/promixcal.spice
 
 * ramp comes from the row's conditions (1 us and 100 us)
-.param stop={ramp+3u}
+.param stop={ramp+3u} plant=-45u
 
 * The clock's edges set the time step, so on the slow ramp it starts once the
 * supply passes 1.35 V, while the logic is still held in reset below the
@@ -27,6 +27,13 @@ Ven en_open vss {vdd}
 Ren en_open en 50
 Xdut rf_in lo_p lo_n if_p if_n clk en done vdd vss promixcal
 
+* PLANTED OFFSET
+* A current between the quad's load nodes stands for quad and load mismatch.
+* plant defaults to -45 uA, which needs a code near -60 at ss_cold and keeps
+* inside the trim range at every corner. -64.06 uA gives about -82 mV at
+* the IF with code 0 at ff, 85 C, 1.62 V.
+Ioffset xdut.xfront.xcore.mix_n xdut.xfront.xcore.mix_p dc {plant}
+
 .control
 save v(if_p) v(if_n) v(done) v(xdut.bias_ready) v(vdd) i(vdd)
 tran 1n $&stop 0 100n
@@ -46,7 +53,8 @@ if time_us < 0
 end
 let offset_mv = abs(offset_v)*1e3
 let ready_us = ready_at*1e6
+let done_us = (done_at - ramp)*1e6
 let peak_ma = peak_current*1e3
-print time_us ready_us offset_mv peak_ma
+print time_us ready_us done_us offset_mv peak_ma
 .endc
 .end

@@ -346,8 +346,27 @@ def whole(folder):
             ("done_after_ramp_us", (done - settings["ramp"]) * 1e6)]
 
 
+def ramp_cal(folder):
+    """Offset and code that a search started during the supply ramp leaves.
+
+    The offset is the mean over the last 100 ns of the run, which must end at
+    least 300 ns after done.
+    """
+    settings, table, time, output = load(folder, "ramp_cal")
+    supply = settings["vdd"]
+    done = crossing(time, column(table, "v(done)"), supply / 2)
+    ready = crossing(time, column(table, "v(xdut.bias_ready)"), supply / 2)
+    end = time[-1]
+    if end - done < 300e-9:
+        raise MeasureError(f"done at {done * 1e6:.3f} us, less than 300 ns before the end")
+    return [("offset_mv", abs(window_mean(time, output, end - 100e-9, end)) * 1e3),
+            ("code", held_code(table, supply, end)),
+            ("ready_after_ramp_us", (ready - settings["ramp_end"]) * 1e6),
+            ("done_after_ramp_us", (done - settings["ramp_end"]) * 1e6)]
+
+
 BENCHES = {"conv": conv, "trim": trim, "core_trim": core_trim, "cal": cal, "clock_stop": clock_stop,
-           "whole": whole}
+           "whole": whole, "ramp_cal": ramp_cal}
 
 
 def print_figures(bench, figures):

@@ -248,7 +248,7 @@ def test_garbled_table_fails(tmp_path):
 
 
 def test_missing_files_fail(tmp_path):
-    for bench in ("conv", "trim", "core_trim", "cal", "clock_stop", "whole"):
+    for bench in ("conv", "trim", "core_trim", "cal", "clock_stop", "whole", "ramp_cal"):
         with pytest.raises(MeasureError):
             measure.BENCHES[bench](str(tmp_path))
 
@@ -327,6 +327,43 @@ def test_whole_fails_when_the_search_ends_after_the_tone(tmp_path):
     write_whole(tmp_path, done=3.7e-6)
     with pytest.raises(MeasureError):
         measure.whole(str(tmp_path))
+
+
+def write_ramp_cal(folder, done, end=None, code=-46, offset=0.7e-3):
+    """A search that a ramp ending at 110 ns started: bias_ready at 1.4 us, code held from done."""
+    end = done + 300e-9 if end is None else end
+    time = uneven_time(end, 40000)
+    settle = offset + 80e-3 * np.exp(-np.clip(time - done, 0, None) / 10e-9) * (time < done + 50e-9)
+    bits = [(code >> bit) & 1 for bit in range(7)]
+    names = ["time", "v(if_p)", "v(if_n)", "v(done)", "v(xdut.bias_ready)", "v(xdut.xfront.ib_dac)"]
+    names += [f"v(xdut.trim{bit})" for bit in range(7)]
+    columns = [time, 1.2 - settle / 2, 1.2 + settle / 2, 1.62 * (time > done), 1.62 * (time > 1.51e-6),
+               np.full_like(time, 0.93)]
+    columns += [1.62 * bits[bit] * (time > done - 50e-9) for bit in range(7)]
+    write_table(folder / "ramp_cal.dat", names, columns)
+    (folder / "ramp_cal.txt").write_text("vdd 1.62\nramp_end 110e-9\n")
+
+
+@pytest.mark.parametrize("code", [-46, 21])
+def test_ramp_cal_end_to_end(tmp_path, code):
+    write_ramp_cal(tmp_path, done=2.3e-6, code=code)
+    figures = dict(measure.ramp_cal(str(tmp_path)))
+    assert figures["offset_mv"] == pytest.approx(0.7, abs=0.01)
+    assert figures["code"] == code
+    assert figures["ready_after_ramp_us"] == pytest.approx(1.4, abs=1e-3)
+    assert figures["done_after_ramp_us"] == pytest.approx(2.19, abs=1e-3)
+
+
+def test_ramp_cal_that_ends_too_soon_after_done_fails(tmp_path):
+    write_ramp_cal(tmp_path, done=2.3e-6, end=2.5e-6)
+    with pytest.raises(MeasureError):
+        measure.ramp_cal(str(tmp_path))
+
+
+def test_ramp_cal_without_done_fails(tmp_path):
+    write_ramp_cal(tmp_path, done=3e-6, end=2.9e-6)
+    with pytest.raises(MeasureError):
+        measure.ramp_cal(str(tmp_path))
 
 
 def test_figures_print_as_name_and_number(capsys):
