@@ -66,9 +66,10 @@ build/extracted/core.reduced.spice: build/extracted/core.spice promixcal/reduce.
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# At most four runs at once: on this machine's eight cores every run slowed by
-# about two when all eight ran, which took the whole-circuit run past its limit.
-JOBS ?= $(shell n=$$(nproc); [ $$n -gt 4 ] && n=4; echo $$n)
+# One run a core, each ngspice on one thread. Eight LO transients at once on
+# eight cores took 250 to 260 s a simulated microsecond, against 200 to 245 s
+# with one to three runs beside them (ramp_cal and cal, 2026-12-21).
+JOBS ?= $(shell nproc)
 
 signoff: rtl extracted lef
 	signoff run signoff/core.toml -j $(JOBS)
@@ -93,6 +94,9 @@ clean:
 CROSSING_BENCHES = lna_sp lna_noise trim conv cal startup comparator
 CROSSING_CORNERS = ss_cold_low ss_hot_low ff_cold_high ff_hot_low ff_hot_high fs_hot_low fs_cold_high \
 	sf_hot_low sf_cold_high
+STARTS = 100n,112.5n,125n,137.5n
+comma = ,
+space = $(empty) $(empty)
 
 crossings: rtl extracted
 	rm -rf build/crossings
@@ -101,6 +105,8 @@ crossings: rtl extracted
 		xargs -P $(JOBS) -L 1 sh -c 'ramps=""; [ $$0 = startup ] && ramps="--at ramp=1u,100u"; \
 		signoff sim signoff/crossings.toml $$0 --corner $$1 $$ramps --out build/crossings/$$0_$$1 \
 		> build/crossings/$$0_$$1.log 2>&1'
+	signoff sim signoff/crossings.toml ramp_cal --corner $(subst $(space),$(comma),$(CROSSING_CORNERS)) \
+		--at start=$(STARTS) -j $(JOBS) --out build/crossings/ramp_cal > build/crossings/ramp_cal.log 2>&1
 	$(PYTHON) -m promixcal.crossings --root build/crossings > doc/crossings.md
 
 # Gain over the band at every corner, with S11 and the noise figure beside it
@@ -134,7 +140,7 @@ mismatch-100: rtl extracted
 
 # cal at tt with the clock stopped after done, against the same deck with the
 # clock running on
-.PHONY: clock-stop whole-corners
+.PHONY: clock-stop whole-corners ramps
 
 clock-stop: rtl extracted
 	rm -rf build/records/clock_stop
@@ -145,7 +151,18 @@ whole-corners: rtl extracted
 	rm -rf build/records/whole
 	signoff sim $(CONFIG) whole_corners --corner tt,ss_hot,ss_cold,ff_cold -j $(JOBS) --out build/records/whole
 
-records: band compression transfer mismatch-100 clock-stop whole-corners
+# startup at every corner and crossing over supply ramps from 10 ns to 100 us.
+# signoff sim also judges bias_ready_supply at each ramp, where only the 100 us
+# ramp is its condition, and so exits non-zero; the table fails on any run that
+# gave no figures.
+RAMPS = 1e-8,1e-7,1e-6,1e-5,1e-4
+
+ramps: rtl extracted
+	rm -rf build/records/ramps build/records/ramps_crossed
+	-signoff sim $(CONFIG) startup --at ramp=$(RAMPS) -j $(JOBS) --out build/records/ramps
+	-signoff sim signoff/crossings.toml startup --at ramp=$(RAMPS) -j $(JOBS) --out build/records/ramps_crossed
+
+records: band compression transfer mismatch-100 clock-stop whole-corners ramps
 	$(PYTHON) -m promixcal.records > doc/records.md
 
 # The code that cal keeps on five mismatch dies against the model's, in doc/mismatch_codes.md.

@@ -5,7 +5,7 @@
 .include $ROOT/circuits/promixcal.spice
 
 * ramp comes from the row's conditions (1 us and 100 us)
-.param stop={ramp+3u} plant=-45u
+.param stop={ramp+4.5u} plant=-45u
 
 * The clock's edges set the time step, so on the slow ramp it starts once the
 * supply passes 1.35 V, while the logic is still held in reset below the
@@ -29,8 +29,8 @@ Xdut rf_in lo_p lo_n if_p if_n clk en done vdd vss promixcal
 
 * PLANTED OFFSET
 * A current between the quad's load nodes stands for quad and load mismatch.
-* plant defaults to -45 uA, which needs a code near -60 at ss_cold and keeps
-* inside the trim range at every corner. -64.06 uA gives about -82 mV at
+* plant defaults to -45 uA, which the search meets with codes -42 to -58 over
+* the locked corners, inside the trim range. -64.06 uA gives about -82 mV at
 * the IF with code 0 at ff, 85 C, 1.62 V.
 Ioffset xdut.xfront.xcore.mix_n xdut.xfront.xcore.mix_p dc {plant}
 

@@ -7,7 +7,7 @@
 * The tone starts once the search has ended at every corner, settles for
 * 100 ns and is read over one IF period. Done comes last at ss_cold, where
 * the bias starts latest after the ramp.
-.param ramp_time=1u tone=3.5u stop={tone+300n} rf_oc=2m
+.param ramp_time=1u tone=3.9u stop={tone+300n} rf_oc=2m
 .csparam supply={vdd}
 .csparam ramp={ramp_time}
 .csparam tone={tone}

@@ -65,14 +65,31 @@ XMH2 healthy ngate pgate vss sky130_fd_pr__nfet_01v8 w=10 l=1 m=8 mult=8 ad=2.9 
 XMH3 starved healthy vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMH4 starved healthy vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* DAC LINE CHECK
+* The trim DAC's gates put about 9 pF on ib_dac, which 7.5 uA alone charges in about 1 us, and a
+* search on a weak DAC keeps the wrong code. MK1 is 8/7 of the DAC's bias diode against a copy of
+* ib_dac, so dac_short falls once the DAC current is within 1/8 of its settled value. Until then
+* MQ1-MQ3 add four units to the line and delay is held low, and the ready delay that follows lets
+* the line and the copies' gate line settle.
+XMK1 dac_short ib_dac vss vss sky130_fd_pr__nfet_01v8 w=1 l=12 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMK2 check_source pgate_line vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 m=3 mult=3 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; as MO4
+XMK3 dac_short pcas check_source vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 m=3 mult=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMK4 dac_ok dac_short vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMK5 dac_ok dac_short vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMQ1 kick_source pgate_line vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 m=4 mult=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 10 uA
+XMQ2 kick_drain pcas kick_source vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 m=4 mult=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMQ3 ib_dac dac_ok kick_drain vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
 * READY DELAY
-* delay charges only while the core runs at full current and the supply is above the trip. It then
-* takes about 1 us to reach the buffer threshold. The health and supply checks lag sense by up to
-* 1 us while a slow ramp brings the core up, so a shorter delay can release bias_ready near 1.15 V.
+* delay charges only while the core runs at full current, the supply is above the trip and the DAC
+* line is charged. It then takes about 1 us to reach the buffer threshold. The health and supply
+* checks lag sense by up to 1 us while a slow ramp brings the core up, so a shorter delay can
+* release bias_ready near 1.15 V.
 XMR1 delay pgate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMR2 delay supply_low vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMR3 delay sense vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMR4 delay starved vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMR5 delay dac_short vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCR delay vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 m=1
 
 * OUTPUT BUFFER

@@ -35,8 +35,8 @@ XMBNE cmp_en_t cmp_en_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.1
 XMBPE cmp_en_t cmp_en_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 mult=1
 
 * BIAS DIODE
-* The cell gates put about 9 pF on ib_dac, which takes about 1 us to charge from 7.5 uA
-* at start-up. The bias must not report ready before then.
+* The cell gates put about 9 pF on ib_dac. The bias's DAC line check speeds its charge at
+* start-up and holds bias_ready until the line is charged.
 XMD ib_dac ib_dac vss vss sky130_fd_pr__nfet_01v8 w=1 l=12 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=7 mult=7 ; I_u of ib_dac/7 puts the step at 2.06 mV at tt (trim bench)
 
 * CURRENT CELLS

@@ -388,6 +388,12 @@ core extracted, unless a row names another run.
        it serves the core.
      - LVS of ``signoff/lna.toml``; the reduction keeps 45 instances, one a line as in the schematic's 19 lines with their 28 parallel strips, from Magic's 578 devices; CI's
        CPU minutes in the README
+   * - 25
+     - With en high through a 10 ns ramp at ff_hot_low, bias_ready rose with
+       the DAC at 70 % and the search kept -49.
+     - serious
+     - A DAC line check holds bias_ready until the DAC is within 1/8.
+     - ramp_cal, four ramp starts
 
 The same review named two gaps that are no fault of the built circuit. The
 20 MHz clock's 122nd harmonic, 2.440 GHz, is the image of the 2.445 GHz LO

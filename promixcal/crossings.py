@@ -22,10 +22,18 @@ COLUMNS = [
     ("startup", "time_us", "start-up (us)", "at most 2"),
     ("startup", "peak_ma", "peak current (mA)", "printed"),
     ("comparator", "decide_ns", "decision (ns)", "at most 24"),
+    ("startup", "offset_mv", "offset after 1 us or 100 us ramp (mV)", "at most 6"),
+    ("ramp_cal", "offset_mv", "offset after 10 ns ramp, LO on (mV)", "at most 6"),
+    ("ramp_cal", "done_after_ramp_us", "10 ns ramp end to done (us)", "printed"),
 ]
+
 def value(root, bench, corner, figure):
-    """The figure at a corner; the worst over the startup ramps."""
-    folders = sorted(glob.glob(os.path.join(root, f"{bench}_{corner}", "spec", bench, f"{corner}*")))
+    """The figure at a corner; the worst over the startup ramps and the ramp_cal starts.
+
+    ramp_cal runs every corner in one folder, the other benches one folder a corner.
+    """
+    folders = sorted(glob.glob(os.path.join(root, f"{bench}_{corner}", "spec", bench, f"{corner}*")) +
+                     glob.glob(os.path.join(root, bench, "spec", bench, f"{corner}_start_*")))
     if not folders:
         raise MeasureError(f"{bench} was not run at {corner}")
     values = []
@@ -46,7 +54,8 @@ def table(root):
              f"and corner, made on {day}: the core and the LNA are the reductions of",
              "their extractions, the transformer and coils lumped, the bias its schematic.",
              "Each figure is the bench's worst at that corner (startup: over the 1 us",
-             "and 100 us ramps). The corners are those of signoff/crossings.toml.", "",
+             "and 100 us ramps, ramp_cal: over the four ramp starts). The corners are",
+             "those of signoff/crossings.toml.", "",
              "| " + " | ".join(heads) + " |", "|" + "---|" * len(heads)]
     lines.append("| limit | " + " | ".join(limit for _, _, _, limit in COLUMNS) + " |")
     for corner in CORNERS:

@@ -1,11 +1,12 @@
 """Tables of the longer records: gain over the band, the chain's compression, 100 mismatch dies, the clock
-stopped after done and the whole circuit at each corner."""
+stopped after done, the whole circuit at each corner and the search after supply ramps of every speed."""
 import glob
 import math
 import os
 import re
 import statistics
 
+from promixcal import crossings
 from promixcal.measure import MeasureError
 from promixcal.runs import figures, print_table, run_date
 
@@ -164,6 +165,40 @@ def whole_rows(spec):
     return rows
 
 
+# SUPPLY RAMPS
+
+RAMP_FIGURES = ("offset_mv", "done_us")
+
+
+def ramp_rows(specs):
+    """The ramps run, and (corner, {ramp: figures}) for every locked corner and crossing, each of one startup run."""
+    runs = {}
+    for spec in specs:
+        runs.update(swept(spec, "startup", "ramp"))
+    corners = list(CORNERS) + crossings.CORNERS
+    strays = sorted({corner for corner, _ in runs} - set(corners))
+    if strays:
+        raise MeasureError(f"startup run at corners that the table does not know: {strays}")
+    ramps = sorted({ramp for _, ramp in runs})
+    rows = []
+    for corner in corners:
+        cells = {}
+        for ramp in ramps:
+            where = f"startup at {corner} with a {ramp:g} s ramp"
+            if (corner, ramp) not in runs:
+                raise MeasureError(f"{where}: not run")
+            cells[ramp] = {name: figure(runs[(corner, ramp)], name, where) for name in RAMP_FIGURES}
+        rows.append((corner, cells))
+    return ramps, rows
+
+
+def ramp_label(seconds):
+    for unit, scale in (("us", 1e-6), ("ns", 1e-9)):
+        if seconds >= scale:
+            return f"{seconds / scale:g} {unit}"
+    raise MeasureError(f"ramp of {seconds:g} s is shorter than 1 ns")
+
+
 # TABLE
 
 def table(root):
@@ -248,12 +283,26 @@ def table(root):
     for corner, values in whole_rows(whole_spec):
         lines.append(f"| {corner} | {values['gain_db']:.2f} | {values['offset_mv']:.2f} "
                      f"| {values['done_after_ramp_us']:.3f} |")
+    lines.append("")
+
+    ramp_specs = [os.path.join(root, "ramps", "spec"), os.path.join(root, "ramps_crossed", "spec")]
+    ramps, rows = ramp_rows(ramp_specs)
+    lines += [f"The search after supply ramps of every speed: `make ramps`, run {run_date(ramp_specs[0])}, startup at",
+              "every locked corner and crossing, extracted LNA and core, LO off, en high from the start and",
+              "-45 uA planted between the quad's load nodes. Each cell is the offset after trim at full supply",
+              "in mV, then the time from the end of the ramp to done in us (negative: done before the ramp",
+              "ends).", "",
+              "| corner | " + " | ".join(ramp_label(ramp) for ramp in ramps) + " |",
+              "|---|" + "---|" * len(ramps)]
+    for corner, cells in rows:
+        lines.append(f"| {corner} | " + " | ".join(f"{cells[ramp]['offset_mv']:.2f} ({cells[ramp]['done_us']:.2f})"
+                                                   for ramp in ramps) + " |")
     return "\n".join(lines) + "\n"
 
 
 def main(argv=None):
     return print_table("records", "Tables of the longer records (make band, compression, transfer, mismatch-100, "
-                       "clock-stop, whole-corners).",
+                       "clock-stop, whole-corners, ramps).",
                        "build/records", table, argv)
 
 

@@ -3,8 +3,9 @@ import os
 import pytest
 
 from promixcal.measure import MeasureError
-from promixcal.records import (CORNERS, available_dbm, clock_stop_rows, dies, input_p1db, mismatch_summary, swept,
-                               whole_rows)
+from promixcal import crossings
+from promixcal.records import (CORNERS, available_dbm, clock_stop_rows, dies, input_p1db, mismatch_summary, ramp_label,
+                               ramp_rows, swept, whole_rows)
 
 
 def write(folder, text, name="command.log"):
@@ -191,3 +192,40 @@ def test_whole_run_without_its_gain_fails(tmp_path):
     write(tmp_path / "whole_corners" / "tt", "whole: calibration done at 3.300 us, after the tone started\n", "post.log")
     with pytest.raises(MeasureError):
         whole_rows(str(tmp_path))
+
+
+# SUPPLY RAMPS
+
+def ramp_runs(root, skip=None, extra=None):
+    for spec, corners in (("ramps", CORNERS), ("ramps_crossed", crossings.CORNERS)):
+        for number, corner in enumerate(corners):
+            for ramp in ("1e-08", "0.0001"):
+                if (corner, ramp) != skip:
+                    write(root / spec / "spec" / "startup" / f"{corner}_ramp_{ramp}",
+                          f"offset_mv = {0.5 + number / 10}\ndone_us = {3.1 if ramp == '1e-08' else -7.4}\n",
+                          "run.log")
+    if extra:
+        write(root / "ramps" / "spec" / "startup" / f"{extra}_ramp_1e-08", "offset_mv = 1\ndone_us = 3\n", "run.log")
+    return [str(root / "ramps" / "spec"), str(root / "ramps_crossed" / "spec")]
+
+
+def test_ramp_rows_every_corner_in_order(tmp_path):
+    ramps, rows = ramp_rows(ramp_runs(tmp_path))
+    assert ramps == [1e-8, 1e-4]
+    assert [corner for corner, _ in rows] == list(CORNERS) + crossings.CORNERS
+    assert rows[1][1][1e-8]["offset_mv"] == pytest.approx(0.6)
+    assert rows[4][1][1e-4]["done_us"] == pytest.approx(-7.4)
+
+
+def test_ramp_missing_at_a_crossing_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        ramp_rows(ramp_runs(tmp_path, skip=("sf_cold_high", "0.0001")))
+
+
+def test_ramp_at_an_unknown_corner_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        ramp_rows(ramp_runs(tmp_path, extra="nokit_hot"))
+
+
+def test_ramp_labels():
+    assert [ramp_label(ramp) for ramp in (1e-8, 1e-7, 1e-6, 1e-4)] == ["10 ns", "100 ns", "1 us", "100 us"]
