@@ -90,10 +90,17 @@ clean:
 
 # LONGER RECORDS
 # Outside CI. Every bench once at each crossed corner, each run in its own
-# folder, tabled in doc/crossings.md.
+# folder, tabled in doc/crossings.md. signoff sim judges every row of
+# signoff/crossings.toml at each corner that it runs, also a row that CI holds
+# at one crossing, and exits non-zero when one fails there (at ss_hot_low it
+# refuses cal's 0.012 mV as seeming not to be in mV). Its status is therefore
+# not the record's: the table fails on any run that gave no figures.
 CROSSING_BENCHES = lna_sp lna_noise trim conv cal startup comparator
 CROSSING_CORNERS = ss_cold_low ss_hot_low ff_cold_high ff_hot_low ff_hot_high fs_hot_low fs_cold_high \
 	sf_hot_low sf_cold_high
+# ramp_cal gets the deck's own plant, -45 uA, over signoff/crossings.toml's
+# -64.06 uA at ff_hot_low, which would run out of trim range at the cold
+# crossings with high passives.
 STARTS = 100n,112.5n,125n,137.5n
 comma = ,
 space = $(empty) $(empty)
@@ -101,12 +108,12 @@ space = $(empty) $(empty)
 crossings: rtl extracted
 	rm -rf build/crossings
 	mkdir -p build/crossings
-	for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do echo $$bench $$corner; done; done | \
+	-for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do echo $$bench $$corner; done; done | \
 		xargs -P $(JOBS) -L 1 sh -c 'ramps=""; [ $$0 = startup ] && ramps="--at ramp=1u,100u"; \
 		signoff sim signoff/crossings.toml $$0 --corner $$1 $$ramps --out build/crossings/$$0_$$1 \
 		> build/crossings/$$0_$$1.log 2>&1'
-	signoff sim signoff/crossings.toml ramp_cal --corner $(subst $(space),$(comma),$(CROSSING_CORNERS)) \
-		--at start=$(STARTS) -j $(JOBS) --out build/crossings/ramp_cal > build/crossings/ramp_cal.log 2>&1
+	-signoff sim signoff/crossings.toml ramp_cal --corner $(subst $(space),$(comma),$(CROSSING_CORNERS)) \
+		--at start=$(STARTS) --at plant=-45u -j $(JOBS) --out build/crossings/ramp_cal > build/crossings/ramp_cal.log 2>&1
 	$(PYTHON) -m promixcal.crossings --root build/crossings > doc/crossings.md
 
 # Gain over the band at every corner, with S11 and the noise figure beside it

@@ -33,7 +33,7 @@ def value(root, bench, corner, figure):
     ramp_cal runs every corner in one folder, the other benches one folder a corner.
     """
     folders = sorted(glob.glob(os.path.join(root, f"{bench}_{corner}", "spec", bench, f"{corner}*")) +
-                     glob.glob(os.path.join(root, bench, "spec", bench, f"{corner}_start_*")))
+                     glob.glob(os.path.join(root, bench, "spec", bench, f"{corner}_*")))
     if not folders:
         raise MeasureError(f"{bench} was not run at {corner}")
     values = []

@@ -42,10 +42,10 @@ def test_measure_line_with_its_place(tmp_path):
 @pytest.mark.parametrize("first, second", [(0.9, 6.6), (6.6, 0.9)])
 def test_worst_ramp_start_from_the_shared_folder(tmp_path, first, second):
     for start, offset in (("100n", first), ("125n", second)):
-        folder = tmp_path / "ramp_cal" / "spec" / "ramp_cal" / f"ff_hot_low_start_{start}"
+        folder = tmp_path / "ramp_cal" / "spec" / "ramp_cal" / f"ff_hot_low_plant_-45u_start_{start}"
         folder.mkdir(parents=True)
         (folder / "post.log").write_text(f"offset_mv = {offset}\n")
-    other = tmp_path / "ramp_cal" / "spec" / "ramp_cal" / "ff_hot_high_start_100n"
+    other = tmp_path / "ramp_cal" / "spec" / "ramp_cal" / "ff_hot_high_plant_-45u_start_100n"
     other.mkdir(parents=True)
     (other / "post.log").write_text("offset_mv = 9.9\n")
     assert crossings.value(str(tmp_path), "ramp_cal", "ff_hot_low", "offset_mv") == 6.6
