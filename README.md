@@ -225,16 +225,16 @@ kickback once kept the neighbour code.
 ### Whole circuit at every corner
 
 whole ramps the supply over 1 us with en high, lets the bias start and the
-search run, and starts the -50 dBm tone at 3.5 us, which clears done at
+search run, and starts the -50 dBm tone at 3.9 us, which clears done at
 every corner. CI runs it at tt; `make whole-corners` ran it once at each
-locked corner (2026-12-21, `doc/records.md`):
+locked corner (2026-12-21, commit 99c6b28, `doc/records.md`):
 
 | corner | conversion gain (dB) | offset before the tone (mV) | end of ramp to done (us) |
 |---|---|---|---|
-| tt | 24.67 | 1.04 | 1.95 |
-| ss_hot | 23.38 | 1.17 | 2.15 |
-| ss_cold | 23.44 | 0.87 | 2.30 |
-| ff_cold | 25.81 | 0.85 | 1.75 |
+| tt | 24.67 | 1.04 | 2.25 |
+| ss_hot | 23.38 | 1.17 | 2.45 |
+| ss_cold | 23.44 | 0.87 | 2.65 |
+| ff_cold | 25.80 | 0.82 | 2.05 |
 
 ### Start-up current
 
@@ -274,7 +274,7 @@ logic, which runs in Icarus through ngspice's d_cosim.
 | comparator | `comparator.spice` | StrongARM, 400/0.5 um input pair, 20/0.5 um latch pairs, a W 0.5 tail that limits its kickback, NAND SR latch, clock gate from clk and cmp_en |
 | core | `core.spice` | the five blocks above, a 1.8 pF MIM from each IF output to vss that holds the comparator's kickback, and a 0.2 pF MIM from each LO pin to vss that damps the LO bondwire's ringing (`doc/failures/lo-pin-ringing.md`) |
 | LO pads | `lo_pads.spice` | the pd2nw and pw2nd diodes of lo_p and lo_n, as on rf_in (see Open items) |
-| bias | `bias.spice` | beta multiplier in weak inversion (10 uA) with a res_high_po resistor, start-up, PMOS outputs on a gate line filtered by about 20 kohm, bias_ready with a supply trip point |
+| bias | `bias.spice` | beta multiplier in weak inversion (10 uA) with a res_high_po resistor, start-up, PMOS outputs on a gate line filtered by about 20 kohm, bias_ready with a supply trip point and a check that the trim DAC's line has charged |
 | SAR logic | `rtl/sar.sv` | two-flop reset synchroniser on en and bias_ready, one settle cycle, seven trials of two cycles |
 
 The pad diodes are sized for 1 kV HBM, 0.67 A through 1.5 kohm, at 10 mA a
@@ -355,9 +355,13 @@ and MIMs one a line.
   and model_offset ramps that current slowly both ways. Both benches load
   the IF outputs with the balanced 10 kohm and 1 pF of the fixture.
 - bias_ready rises about 1 us after the reference has settled, the PMOS
-  mirrors have headroom and the supply has passed a trip point, which the
-  startup runs put at 1.46 to 1.50 V. An enable held high through a slow
-  ramp therefore starts the search on a working IF chain.
+  mirrors have headroom, the supply has passed a trip point, which the
+  startup runs put at 1.46 to 1.50 V, and the trim DAC's line has charged
+  to within 1/8 of its current. The trim cells put about 9 pF on that
+  line, which the 7.5 uA of ib_dac alone takes about 1 us to charge, so the
+  check adds 10 uA until it passes (`doc/failures/bias-ready-dac-line.md`).
+  An enable held high through a ramp therefore starts the search on a
+  working IF chain and a settled DAC.
 - Every design failure met on the way has a short note in `doc/failures/`,
   and `doc/design_review.rst` lists the review findings with the runs that
   cover them.

@@ -18,7 +18,7 @@ with the IP in its package: pads, ESD diodes, decoupling and bondwires.
   1.254)
 - Offset after trim at most 1.40 mV on every locked corner and crossing, at most
   1.99 mV over 100 mismatch dies (model)
-- Calibration done 0.89 us after enable, 1.75 to 2.30 us after a 1 us
+- Calibration done 0.89 us after enable, 2.05 to 2.65 us after a 1 us
   supply ramp
 - 7.64 mA from 1.8 V at typical, LO drive excluded, plus about 30 uA of
   logic at 20 MHz
@@ -68,8 +68,9 @@ IP.
 
 Calibration starts when en rises with the supply up, the LO running and the
 RF port terminated in 50 ohm. The logic is held in reset while en or the
-bias's bias_ready is low, and bias_ready waits for the reference to settle and
-the supply to pass 1.46 to 1.50 V, so en may also rise with the supply.
+bias's bias_ready is low. bias_ready waits for the reference to settle, for
+the supply to pass 1.46 to 1.50 V and for the trim DAC's bias line to charge
+to within 1/8 of its current, so en may also rise with the supply.
 
 | phase | cycles at 20 MHz | ends by (from en) |
 |---|---|---|
@@ -84,12 +85,12 @@ comparator stops clocking. en low resets the logic at once, and a new
 search starts when it rises again.
 
 With en high through a 1 us supply ramp, done rises this long after the end
-of the ramp (whole, `make whole-corners`, 2026-12-21, extracted LNA and
-core):
+of the ramp (whole, `make whole-corners`, 2026-12-21, commit 99c6b28,
+extracted LNA and core):
 
 | corner | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| end of ramp to done (us) | 1.95 | 2.15 | 2.30 | 1.75 |
+| end of ramp to done (us) | 2.25 | 2.45 | 2.65 | 2.05 |
 
 **Stop the clock after done.** The logic needs no clock once done is high.
 The 20 MHz clock's 122nd harmonic is 2.440 GHz, the image of the 2.445 GHz
@@ -131,7 +132,7 @@ crossings` and the records from the make targets named beside them.
 | offset after trim, planted offset of either sign (mV) | at most 6 | 0.70 | 1.40 | 0.36 | 0.33 | at most 1.06 | extracted, CI; crossings by `make crossings` |
 | calibration time from en (us) | at most 1.2 | 0.891 | 0.889 | 0.887 | 0.887 | at most 0.891 | extracted, CI; crossings by `make crossings` |
 | supply current after calibration, LO drive excluded (mA) | at most 10.5 at tt | 7.64 | | | | | extracted, CI |
-| bias start-up after a 1 us ramp (us) | at most 2 | 0.20 | 0.37 | 0.59 | 0.04 | at most 0.67 | extracted, CI; crossings by `make crossings` |
+| bias start-up after a 1 us ramp (us) | at most 2 | 0.21 | 0.38 | 0.61 | 0.06 | | extracted, startup in a two-core `.ci/run` on a clean clone of commit 99c6b28, 2026-12-21, which stopped before its end; no kept run of the crossings since that commit |
 | peak supply current during start-up, 1 us ramp (mA) | | 9.02 | 8.48 | 6.15 | 9.97 | at most 10.9 | extracted, CI; crossings by `make crossings` |
 | supply at which bias_ready rises, 100 us ramp (V) | at most 1.6 (project) | 1.478 | 1.500 | 1.485 | 1.464 | | extracted, CI |
 | comparator decision, 0.5 mV after the other sign (ns) | at most 24 (project) | 10.9 | 17.4 | 16.4 | 7.7 | at most 17.4 | extracted, CI; crossings by `make crossings` |

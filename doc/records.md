@@ -8,8 +8,8 @@ LO 5 MHz below RF, trim at code 0. Conversion gain in dB.
 | corner | 2.400 GHz | 2.425 GHz | 2.450 GHz | 2.475 GHz | 2.500 GHz |
 |---|---|---|---|---|---|
 | tt | 25.22 | 25.05 | 24.84 | 24.60 | 24.34 |
-| ss_hot | 24.30 | 23.94 | 23.56 | 23.17 | 22.76 |
-| ss_cold | 24.41 | 24.08 | 23.73 | 23.36 | 22.97 |
+| ss_hot | 24.30 | 23.95 | 23.57 | 23.18 | 22.77 |
+| ss_cold | 24.41 | 24.08 | 23.72 | 23.36 | 22.98 |
 | ff_cold | 25.93 | 25.93 | 25.90 | 25.84 | 25.75 |
 
 S11 and the noise figure over 2.40 to 2.50 GHz: lna_sp and lna_noise in the same target.
@@ -57,7 +57,29 @@ A 1 us supply ramp with en high, the search, then the -50 dBm tone.
 
 | corner | conversion gain (dB) | offset before the tone (mV) | ramp end to done (us) |
 |---|---|---|---|
-| tt | 24.67 | 1.04 | 1.952 |
-| ss_hot | 23.38 | 1.17 | 2.152 |
-| ss_cold | 23.44 | 0.87 | 2.302 |
-| ff_cold | 25.81 | 0.85 | 1.752 |
+| tt | 24.67 | 1.04 | 2.252 |
+| ss_hot | 23.38 | 1.17 | 2.452 |
+| ss_cold | 23.44 | 0.87 | 2.652 |
+| ff_cold | 25.80 | 0.82 | 2.052 |
+
+The search after supply ramps of every speed: `make ramps`, run 2026-12-21, startup at
+every locked corner and crossing, extracted LNA and core, LO off, en high from the start and
+-45 uA planted between the quad's load nodes. Each cell is the offset after trim at full supply
+in mV, then the time from the end of the ramp to done in us (negative: done before the ramp
+ends).
+
+| corner | 10 ns | 100 ns | 1 us | 10 us | 100 us |
+|---|---|---|---|---|---|
+| tt | 0.99 (2.79) | 0.92 (2.75) | 0.99 (2.25) | 0.99 (0.05) | 0.92 (-17.00) |
+| ss_hot | 0.45 (2.79) | 0.45 (2.75) | 0.45 (2.45) | 0.45 (1.29) | 0.45 (-6.51) |
+| ss_cold | 0.74 (2.99) | 0.74 (2.95) | 0.73 (2.65) | 0.72 (1.34) | 0.91 (-7.41) |
+| ff_cold | 0.22 (2.84) | 0.22 (2.80) | 0.22 (2.05) | 0.22 (-0.93) | 0.22 (-25.17) |
+| ss_cold_low | 0.56 (2.24) | 0.56 (2.20) | 0.56 (2.00) | 0.56 (0.94) | 0.56 (-6.46) |
+| ss_hot_low | 1.18 (2.14) | 1.18 (2.15) | 1.18 (1.90) | 1.18 (0.99) | 1.34 (-5.11) |
+| ff_cold_high | 0.14 (3.69) | 0.14 (3.70) | 0.17 (2.85) | 1.69 (-0.48) | 1.40 (-25.87) |
+| ff_hot_low | 0.27 (2.19) | 0.27 (2.15) | 0.27 (1.85) | 0.27 (0.79) | 0.27 (-7.21) |
+| ff_hot_high | 0.18 (2.84) | 0.18 (2.85) | 0.18 (2.40) | 0.18 (1.09) | 0.18 (-8.61) |
+| fs_hot_low | 0.33 (2.24) | 0.33 (2.20) | 0.33 (1.95) | 0.33 (1.24) | 0.33 (-3.01) |
+| fs_cold_high | 0.28 (3.14) | 0.27 (3.15) | 0.26 (2.80) | 0.25 (1.59) | 0.25 (-5.51) |
+| sf_hot_low | 0.54 (2.09) | 0.54 (2.10) | 0.54 (1.80) | 0.54 (0.54) | 0.54 (-9.31) |
+| sf_cold_high | 0.18 (2.94) | 0.18 (2.90) | 0.19 (2.45) | 0.19 (0.94) | 0.19 (-11.76) |

@@ -38,4 +38,7 @@ the LO off and a kit resistor beside one load as the plant, a search started
 by the ramp kept the same code as one started by en at 4 us, with the bias
 settled, at tt, ss_hot, ss_cold, ff_cold, ff_hot_low, ss_hot_low, fs_hot_low
 and sf_hot_low (offsets within 0.02 mV of each other). ramp_cal at
-ff_hot_low with -64.06 uA now keeps -46 at all four starts (0.86 mV).
+ff_hot_low with -64.06 uA now keeps -46 at all four starts (0.86 mV). Over
+20 mismatch seeds of startup at tt on a 10 ns ramp, bias_ready rose in every
+seed, 1.8 to 2.0 us after the ramp, and the offset after trim was at most
+1.38 mV.

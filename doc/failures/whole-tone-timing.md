@@ -11,8 +11,9 @@ Cause: the time from the end of the ramp to done is the bias's start-up and
 ready delay plus the 0.9 us search, and it follows the corner. A fixed tone
 time has to clear the slowest corner, not the typical one.
 
-Fix: the tone starts at 3.5 us. whole at the four locked corners
-(`make whole-corners`, 2026-12-21, extracted LNA and core) put done at
-2.95 us at tt, 3.15 us at ss_hot, 3.30 us at ss_cold and 2.75 us at ff_cold,
-so the latest corner leaves 0.2 us before the tone. The bench's post script
+Fix: the tone starts at 3.9 us. Since the bias's DAC line check
+(`bias-ready-dac-line.md`), whole at the four locked corners
+(`make whole-corners`, 2026-12-21, extracted LNA and core) puts done at
+3.25 us at tt, 3.45 us at ss_hot, 3.65 us at ss_cold and 3.05 us at ff_cold,
+so the latest corner leaves 0.25 us before the tone. The bench's post script
 still fails the run whenever done rises after the tone.
