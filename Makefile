@@ -94,7 +94,8 @@ clean:
 # signoff/crossings.toml at each corner that it runs, also a row that CI holds
 # at one crossing, and exits non-zero when one fails there (at ss_hot_low it
 # refuses cal's 0.012 mV as seeming not to be in mV). Its status is therefore
-# not the record's: the table fails on any run that gave no figures.
+# not the record's: the table fails on any run that is missing or gave no
+# figures.
 CROSSING_BENCHES = lna_sp lna_noise trim conv cal startup comparator
 CROSSING_CORNERS = ss_cold_low ss_hot_low ff_cold_high ff_hot_low ff_hot_high fs_hot_low fs_cold_high \
 	sf_hot_low sf_cold_high

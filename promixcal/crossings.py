@@ -27,6 +27,13 @@ COLUMNS = [
     ("ramp_cal", "done_after_ramp_us", "10 ns ramp end to done (us)", "printed"),
 ]
 
+# Runs a corner must have of each bench, as make crossings runs them: startup
+# at the 1 us and 100 us ramps, ramp_cal at the four ramp starts of STARTS.
+# make crossings goes on past signoff sim's status, so a sim that stopped
+# early shows here as a run too few.
+RUNS = {"startup": 2, "ramp_cal": 4}
+
+
 def value(root, bench, corner, figure):
     """The figure at a corner; the worst over the startup ramps and the ramp_cal starts.
 
@@ -36,6 +43,8 @@ def value(root, bench, corner, figure):
                      glob.glob(os.path.join(root, bench, "spec", bench, f"{corner}_*")))
     if not folders:
         raise MeasureError(f"{bench} was not run at {corner}")
+    if len(folders) != RUNS.get(bench, 1):
+        raise MeasureError(f"{bench} at {corner}: {len(folders)} runs, not {RUNS.get(bench, 1)}")
     values = []
     for folder in folders:
         found = figures(folder)

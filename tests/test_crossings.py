@@ -39,13 +39,27 @@ def test_measure_line_with_its_place(tmp_path):
     assert crossings.value(str(tmp_path), "lna_sp", "ss_cold_low", "s11_db") == -15.4187
 
 
-@pytest.mark.parametrize("first, second", [(0.9, 6.6), (6.6, 0.9)])
-def test_worst_ramp_start_from_the_shared_folder(tmp_path, first, second):
-    for start, offset in (("100n", first), ("125n", second)):
-        folder = tmp_path / "ramp_cal" / "spec" / "ramp_cal" / f"ff_hot_low_plant_-45u_start_{start}"
+def ramp_starts(root, corner, offsets):
+    for start, offset in offsets:
+        folder = root / "ramp_cal" / "spec" / "ramp_cal" / f"{corner}_plant_-45u_start_{start}"
         folder.mkdir(parents=True)
         (folder / "post.log").write_text(f"offset_mv = {offset}\n")
-    other = tmp_path / "ramp_cal" / "spec" / "ramp_cal" / "ff_hot_high_plant_-45u_start_100n"
-    other.mkdir(parents=True)
-    (other / "post.log").write_text("offset_mv = 9.9\n")
+
+
+@pytest.mark.parametrize("first, second", [(0.9, 6.6), (6.6, 0.9)])
+def test_worst_ramp_start_from_the_shared_folder(tmp_path, first, second):
+    ramp_starts(tmp_path, "ff_hot_low", (("100n", first), ("112.5n", 0.5), ("125n", second), ("137.5n", 0.5)))
+    ramp_starts(tmp_path, "ff_hot_high", (("100n", 9.9),))
     assert crossings.value(str(tmp_path), "ramp_cal", "ff_hot_low", "offset_mv") == 6.6
+
+
+def test_missing_ramp_start_fails(tmp_path):
+    ramp_starts(tmp_path, "ff_hot_low", (("100n", 0.9), ("112.5n", 0.9), ("125n", 0.9)))
+    with pytest.raises(MeasureError):
+        crossings.value(str(tmp_path), "ramp_cal", "ff_hot_low", "offset_mv")
+
+
+def test_missing_startup_ramp_fails(tmp_path):
+    run(tmp_path, "startup", "ff_hot_low_ramp_1u", "time_us = 0.4\n")
+    with pytest.raises(MeasureError):
+        crossings.value(str(tmp_path), "startup", "ff_hot_low", "time_us")
