@@ -27,7 +27,7 @@ decoupling sits beside the LNA and the primary.
 ## Results
 
 The figures below come from CI's run of 2026-12-21 on a clean clone of
-commit f50396e, held to two cores (`.ci/run`, which calls `make test`:
+commit bb36b45, held to two cores (`.ci/run`, which calls `make test`:
 `signoff run` on `signoff/core.toml`, `signoff/lna.toml`,
 `signoff/lo_pads.toml`, `signoff/promixcal.toml` and `signoff/crossings.toml`,
 each ending SIGNOFF PASS; see Run time). In every
@@ -44,7 +44,7 @@ loads on the board side. The corners are the specification's: tt (1.8 V,
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | extracted |
 |---|---|---|---|---|---|---|
-| conversion gain, -50 dBm (dB) | at least 14 | 24.84 | 23.56 | 23.73 | 25.90 | LNA, core |
+| conversion gain, -50 dBm (dB) | at least 14 | 24.84 | 23.57 | 23.72 | 25.90 | LNA, core |
 | LNA noise figure, worst in band (dB) | at most 5 | 2.51 | 3.31 | 2.34 | 1.70 | LNA, core |
 | S11, worst in band (dB) | at most -8 (stretch -10) | -12.87 | -11.07 | -11.44 | -11.09 | LNA, core |
 | trim step (mV) | at most 3 | 2.06 | 2.34 | 1.73 | 1.68 | LNA, core |
@@ -53,15 +53,16 @@ loads on the board side. The corners are the specification's: tt (1.8 V,
 | offset after trim, planted negative offset (mV) | at most 6 | 0.70 | 1.40 | 0.36 | 0.33 | LNA, core |
 | offset after trim, planted positive offset (mV) | at most 6 | 0.68 | 1.40 | 0.35 | 0.30 | LNA, core |
 | calibration time from en, worse sign (us) | at most 1.2 | 0.8914 | 0.8890 | 0.8875 | 0.8875 | LNA, core |
-| supply current after calibration, LO drive and pulls excluded (mA) | at most 10.5 at tt | 7.64 |  |  |  | LNA, core |
-| bias start-up after the 1 us ramp (us); 0 after the 100 us ramp | at most 2 | 0.20 | 0.37 | 0.59 | 0.04 | LNA, core |
+| supply current after calibration, LO drive and pulls excluded (mA) | at most 10.5 at tt | 7.65 |  |  |  | LNA, core |
+| bias start-up after the 1 us ramp (us); 0 after the 100 us ramp | at most 2 | 0.21 | 0.38 | 0.61 | 0.06 | LNA, core |
 | supply at which bias_ready rises, 100 us ramp (V) | at most 1.6 (project) | 1.478 | 1.500 | 1.485 | 1.464 | LNA, core |
-| offset after a search started during the ramp, LO off, worse ramp (mV) | at most 6 (project) | 0.95 | 1.20 | 0.81 | 0.81 | LNA, core |
+| offset after a search started during the 1 us or 100 us ramp, LO off, -45 uA planted, worse ramp (mV) | at most 6 (project) | 0.99 | 0.45 | 0.91 | 0.22 | LNA, core |
+| offset after a search started during a 10 ns ramp, LO running, -45 uA planted, worst of four ramp starts (mV) | at most 6 (project) | 0.99 | 0.45 | 0.75 | 0.24 | LNA, core |
 | comparator decision, 0.5 mV after the other sign, IF amplifier driving (ns) | at most 24 (project) | 10.9 | 17.4 | 16.4 | 7.7 | LNA, core |
 | LNA with its package, least mu over 0.1 to 20 GHz | at least 1 (project) | 1.256 | 1.256 | 1.256 | 1.254 | LNA, core |
 | whole circuit: ramp, calibration, then conversion gain (dB) | at least 14 at tt | 24.67 |  |  |  | LNA, core |
-| model minus chain, -50 dBm (dB) | at most 1 | 0.13 | 0.09 | 0.03 | 0.25 | LNA, core |
-| model's own conversion gain (dB) | at least 14 (project) | 24.71 | 23.47 | 23.70 | 25.64 | LNA, core |
+| model minus chain, -50 dBm (dB) | at most 1 | 0.13 | 0.11 | 0.02 | 0.25 | LNA, core |
+| model's own conversion gain (dB) | at least 14 (project) | 24.71 | 23.46 | 23.70 | 25.64 | LNA, core |
 | core alone: trim step behind the secondary, LO off (mV) | at most 3 (project) | 1.91 | 2.39 | 1.63 | 1.61 | core |
 | LNA alone: S11 with pad, package, Ls and Lg (dB) | at most -8 (project) | -12.95 | -11.13 | -11.49 | -11.23 | LNA |
 | LO pads: loss of LO amplitude at the quad gates that the pad diodes cause (dB) | at most 1 (project) | -0.017 | 0.004 | 0.002 | -0.033 | LO pads, core |
@@ -71,6 +72,8 @@ mismatch. The calibration benches therefore plant an offset of about 50 mV
 of either sign with unequal kit resistors at the IF outputs, and the search
 removes it to the figures above. The supply current leaves out the current
 into those resistors, which the bench reads apart (0.127 mA at tt). The
+two ramp rows plant instead a DC current of -45 uA between the quad's load
+nodes; ramp_cal keeps codes -42 to -58 against it. The
 last three rows are those of `signoff/core.toml`, `signoff/lna.toml` and
 `signoff/lo_pads.toml`, each on its block alone.
 
@@ -87,8 +90,8 @@ The targets were S11 at or below -10 dB and the noise figure at or below
 | corner | S11 (dB) | noise figure (dB) | conversion gain (dB) | run |
 |---|---|---|---|---|
 | tt | -12.87 | 2.51 | 24.84 | CI |
-| ss_hot | -11.07 | 3.31 | 23.56 | CI |
-| ss_cold | -11.44 | 2.34 | 23.73 | CI |
+| ss_hot | -11.07 | 3.31 | 23.57 | CI |
+| ss_cold | -11.44 | 2.34 | 23.72 | CI |
 | ff_cold | -11.09 | 1.70 | 25.90 | CI |
 | ss_cold_low | -12.2 | 2.22 | 24.2 | `make crossings` |
 | ss_hot_low | -11.7 | 3.2 | 24.1 | `make crossings` |
@@ -112,7 +115,7 @@ negative; half of it now sits behind 4.2 ohm of poly
 K over frequency at tt.
 
 conv prints the LO's leakage to the RF port, the 2.445 GHz tone at the board
-side of Lg: -110.7, -110.3, -110.3, -110.9 dBm at tt, ss_hot, ss_cold and ff_cold. It gates
+side of Lg: -110.7, -110.3, -110.6, -110.9 dBm at tt, ss_hot, ss_cold and ff_cold. It gates
 nothing.
 
 ### Model
@@ -132,13 +135,13 @@ model's own gain row and the winding fault.
 
 | figure | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| conversion gain, model (dB) | at least 14 (project) | 24.71 | 23.47 | 23.70 | 25.64 |
-| model minus chain, -50 dBm (dB) | at most 1 | 0.13 | 0.09 | 0.03 | 0.25 |
+| conversion gain, model (dB) | at least 14 (project) | 24.71 | 23.46 | 23.70 | 25.64 |
+| model minus chain, -50 dBm (dB) | at most 1 | 0.13 | 0.11 | 0.02 | 0.25 |
 | input 1 dB compression, model (dBm) | at least -30 (stretch) | at least -25 | at least -25 | at least -25 | at least -25 |
 | LNA transconductance (mS) |  | 197.2 | 167.8 | 164.4 | 216.2 |
 | transformer transfer, quad current over primary current |  | 0.0748 | 0.0674 | 0.0691 | 0.0911 |
-| commutation factor (2/pi = 0.637 for a square wave) |  | 0.612 | 0.614 | 0.616 | 0.603 |
-| load of the mix nodes at 5 MHz (ohm) |  | 1212 | 1321 | 1380 | 1008 |
+| commutation factor (2/pi = 0.637 for a square wave) |  | 0.612 | 0.614 | 0.617 | 0.603 |
+| load of the mix nodes at 5 MHz (ohm) |  | 1212 | 1322 | 1379 | 1008 |
 | IF amplifier gain into its load |  | 1.573 | 1.623 | 1.586 | 1.599 |
 
 The model's noise figure of the whole chain, 19.3 to 20.5 dB single sideband,
@@ -174,7 +177,7 @@ stop after done.
 |---|---|---|
 | `tests/faults/dac_mix_via.patch` | layout: a missing via in the DAC array | LVS of `signoff/core.toml` |
 | `tests/faults/trim_cell_count.patch` | circuit: a wrong cell count in the trim DAC's schematic | LVS of `signoff/core.toml` |
-| `tests/faults/secondary_winding.patch` | circuit: one half of the transformer's secondary wound the other way | model_conversion_gain, the model's own gain from model_gain (-58.6 dB, -48.9 dB, -53.3 dB, -60.9 dB at the four corners) |
+| `tests/faults/secondary_winding.patch` | circuit: one half of the transformer's secondary wound the other way | model_conversion_gain, the model's own gain from model_gain (-58.6 dB, -49.2 dB, -53.8 dB, -60.9 dB at the four corners) |
 | `tests/faults/sar_sign_bit.patch` | logic: the trim's sign bit not inverted | logic_bench |
 
 ### Mismatch
@@ -216,11 +219,20 @@ with an error after all 72 runs: `signoff sim` judges the row
 offset_after_trim_slow_nmos, which CI holds at fs_hot_low alone, at every
 crossing, and at ss_hot_low refused its 0.012 mV against the 1.25 mV limit
 as seeming not to be printed in mV. The table was then made from the same
-run folders by `python3 -m promixcal.crossings --root build/crossings`. Every row held: noise figure at most 3.20 dB, S11 at most -11.2 dB, conversion gain 21.4 to 25.8 dB, trim step at most 2.50 mV with ranges of at least 99.7 mV, offset after trim at most 1.06 mV, calibration at most 0.891 us, comparator decision at most 17.4 ns. CI keeps four rows of
+run folders by `python3 -m promixcal.crossings --root build/crossings`. Every row held: noise figure at most 3.20 dB, S11 at most -11.2 dB, conversion gain 21.4 to 25.8 dB, trim step at most 2.50 mV with ranges of at least 99.7 mV, offset after trim at most 1.06 mV, calibration at most 0.891 us, comparator decision at most 17.4 ns. CI keeps five rows of
 `signoff/crossings.toml`: the noise figure, S11 and the comparator's
-decision time at all nine crossings, and the offset after trim at fs, 85 C,
+decision time at all nine crossings, the offset after trim at fs, 85 C,
 1.62 V with low passives (1.06 mV against the project's 1.25 mV), where comparator
-kickback once kept the neighbour code.
+kickback once kept the neighbour code, and the offset after a search started
+during a 10 ns ramp with the LO running at ff, 85 C, 1.62 V with low
+passives and -64.06 uA planted (0.86 mV at all four ramp starts), where the
+search once kept a code three steps off (`doc/failures/bias-ready-dac-line.md`).
+The table of `doc/crossings.md` predates the bias's DAC line check (commit
+99c6b28) and lacks the columns that `promixcal/crossings.py` has had since
+then (the startup offset and ramp_cal): the one `make crossings` started
+since then was stopped, with its ramp_cal runs unfinished, by a restart of
+the machine. `make ramps` (`doc/records.md`) ran the start-up search at
+every crossing after the check.
 
 ### Whole circuit at every corner
 
@@ -238,7 +250,7 @@ locked corner (2026-12-21, commit 99c6b28, `doc/records.md`):
 
 ### Start-up current
 
-startup prints the peak supply current of each ramp: on the 1 us ramp it peaks at 9.02, 8.48, 6.15, 9.97 mA at tt, ss_hot, ss_cold and ff_cold (7.88, 8.26, 5.78, 8.22 mA on the 100 us ramp), against 7.64 mA settled at tt. The
+startup prints the peak supply current of each ramp: on the 1 us ramp it peaks at 9.03, 8.52, 6.16, 9.98 mA at tt, ss_hot, ss_cold and ff_cold (7.90, 8.17, 5.90, 8.23 mA on the 100 us ramp), against 7.65 mA settled at tt (CI, LNA and core extracted). The
 specification sets no limit on it.
 
 ## Ports
@@ -449,23 +461,24 @@ drawn from the GDS by `layout/picture.py`.
 
 ## Run time
 
-CI's run of 2026-12-21 on a clean clone of commit f50396e, with a copy of
+CI's run of 2026-12-21 on a clean clone of commit bb36b45, with a copy of
 the shared folder beside it and an empty HOME, held to two cores
-(`taskset -c 0,1 bash .ci/run`, `/usr/bin/time` around it), took 6660 s of
-wall time, 111 minutes, and 206 CPU minutes (12,251 s user, 134 s system),
-install and unit tests included. While it ran, the machine's other six
-cores ran the records of `doc/records.md` and `doc/crossings.md`. `make`
-runs two simulations at once on two cores, and every ngspice run uses one
-thread. The longest run is whole, 1093 s (18.2 minutes).
+(`taskset -c 0,1 bash .ci/run`, `/usr/bin/time` around it), took 5657 s of
+wall time, 94 minutes, and 183 CPU minutes (10,831 s user, 134 s system),
+install and unit tests included, with nothing else running on the machine.
+`make` runs as many simulations at once as the run has cores, two here, and
+every ngspice run uses one thread. The longest run is ramp_cal at ff_cold,
+384 s. The same commit on all eight cores took 1750 s and gave the same
+figures in every configuration.
 
-This is inside CI's 120 minutes but not inside the 90 minutes that the
-project set itself for this stage, and the 75 minutes asked for before the
-package's benches were added was not measured on its own. Before this work
-the same measurement took 7150 s and 201 CPU minutes. Since then the package
-fixture, the drawn LNA, the LO pad cell, the stability bench, the comparator
-through the IF amplifier and the separate model_gain bench were added, and
-every LO transient became slower per time step with the package and the
-extracted LNA in it. What was cut without easing a row, corner or planted
+This is inside CI's 120 minutes but three times the 30 minutes aimed at.
+The search through a 10 ns ramp, ramp_cal, is the largest cost: 16 LO
+transients of about 3.3 us in `signoff/promixcal.toml` and four in
+`signoff/crossings.toml`, 107 of the 183 CPU minutes. The earlier
+measurement, of commit f50396e before ramp_cal, took 6660 s while the
+machine's other six cores ran records, and each of its runs took about three
+times as long as here (whole 1093 s against 368 s), so the two runs do not
+compare. What was cut before without easing a row, corner or planted
 fault: the winding fault reruns only the model's stage runs (model_gain);
 the slow start-up ramp runs at a 100 ns step and starts its clock at 1.35 V;
 conv and the model's chain read one IF period where they read two (the gain
@@ -477,47 +490,44 @@ by 3 uV); calibration ends
 their least number of steps (`doc/failures/lo-pin-ringing.md`). Two more
 cuts were tried and dropped: ngspice's bypass option, which took conv at tt
 from 24.84 to -17.8 dB, and a 20 ps step in conv, which moved its gain by
-0.17 dB. The largest remaining costs are model_offset's 30 dies (53 CPU
-minutes: two LO transients, two comparator ramps and about 14 operating
-points a die) and the two calibration benches (48).
+0.17 dB.
 
 The minutes of each bench below are the sums of its runs' times in that CI
-run, from their folders' file times, with the LNA and core extracted:
+run, from the times of the files in each run's folder, with the LNA and
+core extracted:
 
 | configuration | bench | runs | minutes | longest run (s) |
 |---|---|---|---|---|
-| core | core_trim | 4 | 1.7 | 27 |
-| lna | lna_alone | 4 | 0.4 | 12 |
-| lo_pads | lo_pads | 4 | 0.6 | 12 |
-| promixcal | cal | 4 | 23.7 | 430 |
-| promixcal | cal_neg | 4 | 24.3 | 434 |
-| promixcal | comparator | 4 | 1.7 | 27 |
-| promixcal | conv | 4 | 12.6 | 193 |
-| promixcal | lna_bias | 30 | 1.5 | 4 |
-| promixcal | lna_noise | 4 | 0.2 | 4 |
-| promixcal | lna_sp | 4 | 0.2 | 4 |
-| promixcal | lna_stability | 4 | 0.3 | 5 |
-| promixcal | model | 4 | 20.1 | 312 |
-| promixcal | model_gain | 4 | 4.4 | 75 |
-| promixcal | model_offset | 30 | 53.0 | 132 |
-| promixcal | sar_bench | 1 | 0.0 | 2 |
-| promixcal | sar_flow | 1 | 2.9 | 176 |
+| core | core_trim | 4 | 0.6 | 10 |
+| lna | lna_alone | 4 | 0.2 | 4 |
+| lo_pads | lo_pads | 4 | 0.2 | 4 |
+| promixcal | cal | 4 | 8.2 | 137 |
+| promixcal | cal_neg | 4 | 8.1 | 141 |
+| promixcal | comparator | 4 | 0.7 | 11 |
+| promixcal | conv | 4 | 4.0 | 60 |
+| promixcal | lna_bias | 30 | 0.7 | 2 |
+| promixcal | lna_noise | 4 | 0.1 | 1 |
+| promixcal | lna_sp | 4 | 0.1 | 1 |
+| promixcal | lna_stability | 4 | 0.2 | 3 |
+| promixcal | model | 4 | 6.9 | 106 |
+| promixcal | model_gain | 4 | 2.1 | 33 |
+| promixcal | model_offset | 30 | 19.9 | 49 |
+| promixcal | ramp_cal | 16 | 88.3 | 384 |
+| promixcal | sar_bench | 1 | 0.0 | 1 |
+| promixcal | sar_flow | 1 | 1.9 | 113 |
 | promixcal | sar_reset | 1 | 0.0 | 0 |
-| promixcal | startup | 8 | 10.3 | 156 |
-| promixcal | trim | 4 | 14.7 | 237 |
-| promixcal | whole | 1 | 18.2 | 1093 |
-| promixcal | fault sar_sign_bit | 1 | 0.0 | 2 |
-| promixcal | fault secondary_winding | 4 | 8.6 | 160 |
-| crossings | cal | 1 | 4.9 | 292 |
-| crossings | comparator | 9 | 2.9 | 23 |
-| crossings | lna_noise | 9 | 0.4 | 4 |
-| crossings | lna_sp | 9 | 0.5 | 4 |
+| promixcal | startup | 8 | 2.7 | 41 |
+| promixcal | trim | 4 | 5.0 | 88 |
+| promixcal | whole | 1 | 6.1 | 368 |
+| promixcal | fault sar_sign_bit | 1 | 0.0 | 1 |
+| promixcal | fault secondary_winding | 4 | 4.0 | 74 |
+| crossings | cal | 1 | 2.0 | 120 |
+| crossings | comparator | 9 | 1.7 | 12 |
+| crossings | lna_noise | 9 | 0.3 | 2 |
+| crossings | lna_sp | 9 | 0.2 | 2 |
+| crossings | ramp_cal | 4 | 18.7 | 293 |
 
 The DRC, LVS, extraction and LEF checks of the three drawn blocks took
-about three minutes more, and the sar_flow run's minutes are wall time on
-its two cores. The records kept outside CI ran on 2026-12-21 beside CI, five
-at once on six cores: `make crossings` 72 runs in 36 minutes of wall time,
-`make mismatch-100` 100 dies in 33 minutes, `make band` 14, `make
-compression` 10, `make transfer` 5, `make clock-stop` 8, and `make
-whole-corners` (four runs at once on the earlier commit a3e54b6, whose
-whole bench is the same) 19.
+about one minute more by signoff's stage times, and the sar_flow run's minutes are wall time on
+its two cores. The records kept outside CI (`doc/records.md`,
+`doc/crossings.md`) were not timed with this run.

@@ -20,7 +20,7 @@ with the IP in its package: pads, ESD diodes, decoupling and bondwires.
   1.99 mV over 100 mismatch dies (model)
 - Calibration done 0.89 us after enable, 2.05 to 2.65 us after a 1 us
   supply ramp
-- 7.64 mA from 1.8 V at typical, LO drive excluded, plus about 30 uA of
+- 7.65 mA from 1.8 V at typical, LO drive excluded, plus about 30 uA of
   logic at 20 MHz
 - Core (0.054 mm2) and LNA (0.033 mm2) drawn, DRC and LVS clean, every
   bench on their extractions; the LO pads' diodes are drawn apart (see
@@ -113,30 +113,32 @@ simulated:
   same corner;
 - flow: the OpenROAD flow's reports for the logic.
 
-CI is CI's run of 2026-12-21 on a clean clone of commit f50396e, held to two
+CI is CI's run of 2026-12-21 on a clean clone of commit bb36b45, held to two
 cores, named in the README (every configuration ending SIGNOFF PASS). The crossings come from `make
 crossings` and the records from the make targets named beside them.
 
 | parameter | limit | tt | ss_hot | ss_cold | ff_cold | crossings | source, run |
 |---|---|---|---|---|---|---|---|
-| conversion gain at 2.45 GHz, -50 dBm (dB) | at least 14 | 24.84 | 23.56 | 23.73 | 25.90 | 21.4 to 25.8 | extracted, CI; crossings by `make crossings` |
+| conversion gain at 2.45 GHz, -50 dBm (dB) | at least 14 | 24.84 | 23.57 | 23.72 | 25.90 | 21.4 to 25.8 | extracted, CI; crossings by `make crossings` |
 | conversion gain over 2.40 to 2.50 GHz (dB) | | 24.34 to 25.22 | 22.76 to 24.30 | 22.97 to 24.41 | 25.75 to 25.93 | | extracted, `make band` |
 | LNA noise figure, worst in band (dB) | at most 5 | 2.51 | 3.31 | 2.34 | 1.70 | at most 3.20 | extracted, CI; crossings by `make crossings` |
 | S11, worst in band (dB) | at most -8 (stretch -10) | -12.87 | -11.07 | -11.44 | -11.09 | at most -11.2 | extracted, CI; crossings by `make crossings` |
 | LNA with its package, least mu over 0.1 to 20 GHz | at least 1 (project) | 1.256 | 1.256 | 1.256 | 1.254 | | extracted, CI |
-| LO at the RF port, board side of Lg (dBm) | printed | -110.7 | -110.3 | -110.3 | -110.9 | | extracted, CI |
+| LO at the RF port, board side of Lg (dBm) | printed | -110.7 | -110.3 | -110.6 | -110.9 | | extracted, CI |
 | input 1 dB compression, model (dBm) | at least -30 (stretch) | at least -25 | at least -25 | at least -25 | at least -25 | | model, CI |
 | gain drop at -25 dBm, chain at tt (dB) | | 0.18 | | | | | extracted, `make compression` |
 | trim step (mV) | at most 3 | 2.06 | 2.34 | 1.73 | 1.68 | at most 2.50 | extracted, CI; crossings by `make crossings` |
 | trim range, each sign (mV) | at least 90 | 130.4 | 148.1 | 109.2 | 106.5 | at least 99.7 | extracted, CI; crossings by `make crossings` |
 | offset after trim, planted offset of either sign (mV) | at most 6 | 0.70 | 1.40 | 0.36 | 0.33 | at most 1.06 | extracted, CI; crossings by `make crossings` |
 | calibration time from en (us) | at most 1.2 | 0.891 | 0.889 | 0.887 | 0.887 | at most 0.891 | extracted, CI; crossings by `make crossings` |
-| supply current after calibration, LO drive excluded (mA) | at most 10.5 at tt | 7.64 | | | | | extracted, CI |
-| bias start-up after a 1 us ramp (us) | at most 2 | 0.21 | 0.38 | 0.61 | 0.06 | | extracted, startup in a two-core `.ci/run` on a clean clone of commit 99c6b28, 2026-12-21, which stopped before its end; no kept run of the crossings since that commit |
-| peak supply current during start-up, 1 us ramp (mA) | | 9.02 | 8.48 | 6.15 | 9.97 | at most 10.9 | extracted, CI; crossings by `make crossings` |
+| supply current after calibration, LO drive excluded (mA) | at most 10.5 at tt | 7.65 | | | | | extracted, CI |
+| bias start-up after a 1 us ramp (us) | at most 2 | 0.21 | 0.38 | 0.61 | 0.06 | | extracted, CI; the crossings' `make crossings` predates the DAC line check |
+| peak supply current during start-up, 1 us ramp (mA) | | 9.03 | 8.52 | 6.16 | 9.98 | | extracted, CI; the crossings' `make crossings` predates the DAC line check |
+| offset after trim, en high through a 1 us or 100 us ramp, LO off, -45 uA planted (mV) | at most 6 (project) | 0.99 | 0.45 | 0.91 | 0.22 | at most 1.40 (ff_cold_high, 100 us); at most 1.69 over ramps of 10 ns to 100 us (ff_cold_high, 10 us) | extracted, CI; crossings and the other ramps by `make ramps` |
+| offset after trim, en high through a 10 ns ramp, LO running, -45 uA planted, four ramp starts (mV) | at most 6 (project) | 0.99 | 0.45 | 0.75 | 0.24 | 0.86 at ff_hot_low with -64.06 uA | extracted, CI |
 | supply at which bias_ready rises, 100 us ramp (V) | at most 1.6 (project) | 1.478 | 1.500 | 1.485 | 1.464 | | extracted, CI |
 | comparator decision, 0.5 mV after the other sign (ns) | at most 24 (project) | 10.9 | 17.4 | 16.4 | 7.7 | at most 17.4 | extracted, CI; crossings by `make crossings` |
-| model against transistors, conversion gain (dB) | at most 1 | 0.13 | 0.09 | 0.03 | 0.25 | | model and extracted, CI |
+| model against transistors, conversion gain (dB) | at most 1 | 0.13 | 0.11 | 0.02 | 0.25 | | model and extracted, CI |
 
 Over mismatch, at tt with fixed seeds:
 
@@ -175,7 +177,7 @@ of Lg (CI):
 
 | corner | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| LO at the RF port (dBm) | -110.7 | -110.3 | -110.3 | -110.9 |
+| LO at the RF port (dBm) | -110.7 | -110.3 | -110.6 | -110.9 |
 
 ## Stability
 
@@ -190,9 +192,9 @@ a two-port .ac between the board side of Lg and the secondary, is at least
 
 | block | mA at tt |
 |---|---|
-| analog, after calibration, LO drive excluded, pull resistors of the bench excluded (extracted, CI) | 7.64 |
+| analog, after calibration, LO drive excluded, pull resistors of the bench excluded (extracted, CI) | 7.65 |
 | logic at 20 MHz (flow, fast library at 1.95 V, over 1.8 V) | 0.030 |
-| total | 7.67 |
+| total | 7.68 |
 
 The logic runs in ngspice through d_cosim and draws no current there, so its
 share is taken from the flow's power report with the activity that the flow
@@ -211,11 +213,11 @@ with the figure that a block run at the same corner gives it:
 |---|---|---|---|---|---|
 | LNA, primary current per volt on the matched input | g_lna (mS) | 197.2 | 167.8 | 164.4 | 216.2 |
 | transformer, quad current over primary current, quad held | T | 0.0748 | 0.0674 | 0.0691 | 0.0911 |
-| quad, IF current over RF current, LO running | c (2/pi ideal) | 0.612 | 0.614 | 0.616 | 0.603 |
-| loads of the mix nodes at 5 MHz | Z_L (ohm) | 1212 | 1321 | 1380 | 1008 |
+| quad, IF current over RF current, LO running | c (2/pi ideal) | 0.612 | 0.614 | 0.617 | 0.603 |
+| loads of the mix nodes at 5 MHz | Z_L (ohm) | 1212 | 1322 | 1379 | 1008 |
 | IF amplifier into its load | A_IF | 1.573 | 1.623 | 1.586 | 1.599 |
-| model conversion gain, -50 dBm | (dB) | 24.71 | 23.47 | 23.70 | 25.64 |
-| chain on transistors, -50 dBm (conv) | (dB) | 24.84 | 23.56 | 23.73 | 25.90 |
+| model conversion gain, -50 dBm | (dB) | 24.71 | 23.46 | 23.70 | 25.64 |
+| chain on transistors, -50 dBm (conv) | (dB) | 24.84 | 23.57 | 23.72 | 25.90 |
 
 D is the IF amplifier's describing function from its static curve, and the
 RF stages' compression is interpolated from held-quad transients at levels
